@@ -149,3 +149,168 @@ def settle_time(time, value, start, final, tolerance):
     e_out = abs(value[after][last] - final) - tolerance
     crossing = t_out + (t_in - t_out) * e_out / (e_out - e_in) if e_out != e_in else t_in
     return crossing - start
+
+
+# Tone against the ideal response to its own codes
+# The record is too short to resolve the modulator's in-band quantisation noise, so the circuit's own in-band
+# error is taken from the record after the fitted ideal response is removed, and the quantisation noise of the
+# same modulator, tone and filter comes from a long ideal run.
+
+SETTLED_V_PER_LEVEL = 0.1
+
+
+def modulator_codes(cycles, tone_bin, record, amplitude_db=-3.0):
+    """Codes of the bench's second-order nine-level modulator, NTF (1 - z^-1)^2."""
+    amplitude = 10 ** (amplitude_db / 20)
+    error_1 = error_2 = 0.0
+    codes = np.empty(cycles, dtype=int)
+    for cycle in range(cycles):
+        target = amplitude * math.sin(2.0 * 3.14159265358979 * tone_bin * cycle / record) - 2.0 * error_1 + error_2
+        code = min(8, max(0, math.floor((target * 8.0 + 8.0) / 2.0 + 0.5)))
+        error_2, error_1 = error_1, (2.0 * code - 8.0) / 8.0 - target
+        codes[cycle] = code
+    return codes
+
+
+def lossy_response(levels, pole):
+    """Lossy integrator v[n] = p v[n-1] + (1 - p) 0.1 V N[n], started at zero."""
+    levels = np.asarray(levels, dtype=float)
+    gain = (1 - pole) * SETTLED_V_PER_LEVEL
+    response = np.empty(levels.size)
+    state = 0.0
+    for n, level in enumerate(levels):
+        state = pole * state + gain * level
+        response[n] = state
+    return response
+
+
+def in_band_power(error, fs=FS_HZ, band=BAND_HZ, window=None):
+    """Power of error below band, from a periodogram scaled to the exact band.
+
+    The Blackman-Harris window suits a long record with large shaped noise above the band. A short residual
+    has little of that, and its main lobe would smear the last in-band bins outside, so it takes a plain window.
+    """
+    error = np.asarray(error, dtype=float)
+    length = error.size
+    window = blackman_harris(length) if window is None else window
+    spectrum = np.abs(np.fft.rfft(error * window)) ** 2 / (length * np.sum(window ** 2))
+    last_bin = int(math.floor(band * length / fs))
+    if last_bin < 1:
+        raise MeasureError(f"a record of {length} samples does not resolve the band")
+    counted = spectrum[0] + 2 * spectrum[1:last_bin + 1].sum()
+    return counted * (2 * band * length / fs) / (2 * last_bin + 1)
+
+
+def tone_power(samples, frequency, fs=FS_HZ):
+    """Power of the sine at frequency, by a least-squares fit with an offset."""
+    n = np.arange(len(samples))
+    phase = 2 * np.pi * frequency / fs * n
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(n.size)))
+    weights, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return 0.5 * (weights[0] ** 2 + weights[1] ** 2), samples - basis @ weights
+
+
+def quantisation_to_signal(tone_bin, record, pole, amplitude_db=-3.0, length=65536, settle=512):
+    """In-band quantisation noise against the tone for the ideal chain, from a long ideal run."""
+    scale = length // record
+    codes = modulator_codes(settle + length, tone_bin * scale, record * scale, amplitude_db)
+    response = lossy_response(2 * codes - 8, pole)[settle:]
+    signal, rest = tone_power(response, FS_HZ * tone_bin / record)
+    return in_band_power(rest) / signal
+
+
+class ToneFit:
+    """Ideal lossy-integrator response fitted to cycle means: offset, gain, pole and a one-cycle blend."""
+
+    def __init__(self, means, codes, first, pole_range=(0.6, 0.95)):
+        means = np.asarray(means, dtype=float)
+        levels = 2 * np.asarray(codes, dtype=float) - 8
+        if means.size < 64 or not np.all(np.isfinite(means)):
+            raise MeasureError("tone record too short or not finite")
+        if first < 1 or first + means.size > levels.size:
+            raise MeasureError(f"codes do not cover the record ({levels.size} codes, record from {first})")
+        self.means = means
+        self.levels = levels
+        self.first = first
+
+        # Search the pole by golden section on the residual
+        low, high = pole_range
+        ratio = (math.sqrt(5) - 1) / 2
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        cost_a, cost_b = self._residual(a)[0], self._residual(b)[0]
+        while high - low > 1e-7:
+            if cost_a < cost_b:
+                high, b, cost_b = b, a, cost_a
+                a = high - ratio * (high - low)
+                cost_a = self._residual(a)[0]
+            else:
+                low, a, cost_a = a, b, cost_b
+                b = low + ratio * (high - low)
+                cost_b = self._residual(b)[0]
+        self.pole = (low + high) / 2
+        _, self.error, self.fitted, weights = self._residual(self.pole)
+        self.offset = weights[0]
+        self.gain = weights[1] + weights[2]
+
+    def _residual(self, pole):
+        response = lossy_response(self.levels, pole)
+        span = slice(self.first, self.first + self.means.size)
+        before = slice(self.first - 1, self.first - 1 + self.means.size)
+        basis = np.column_stack((np.ones(self.means.size), response[span], response[before]))
+        weights, *_ = np.linalg.lstsq(basis, self.means, rcond=None)
+        fitted = basis @ weights
+        error = self.means - fitted
+        return float(np.dot(error, error)), error, fitted, weights
+
+
+def aligned_fit(means, codes, first, delays=range(5)):
+    """ToneFit at the code delay, in cycles, that leaves the least residual."""
+    codes = np.asarray(codes)
+    fits = []
+    for delay in delays:
+        shifted = np.concatenate((np.full(delay, 4), codes))
+        fit = ToneFit(means, shifted, first)
+        fits.append((float(np.dot(fit.error, fit.error)), delay, fit))
+    _, delay, fit = min(fits, key=lambda item: item[0])
+    fit.delay = delay
+    return fit
+
+
+def in_band_error_power(error, tone_frequency, fs=FS_HZ, band=BAND_HZ):
+    """In-band power of a residual: harmonics of the tone fitted as lines, the rest from the periodogram.
+
+    A short record smears a line near the band edge across the window's main lobe, so the harmonics are taken by
+    least squares. Whatever is left at the tone's own frequency belongs to the signal and is not counted.
+    """
+    error = np.asarray(error, dtype=float)
+    n = np.arange(error.size)
+    columns = []
+    harmonic = 1
+    while harmonic * tone_frequency < band:
+        phase = 2 * np.pi * harmonic * tone_frequency / fs * n
+        columns += [np.cos(phase), np.sin(phase)]
+        harmonic += 1
+    basis = np.column_stack(columns)
+    weights, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    lines = 0.5 * float(np.sum(weights[2:] ** 2))
+    return lines + in_band_power(error - basis @ weights, fs, band, window=np.ones(error.size))
+
+
+def tone_sndr(means, codes, first, tone_bin, record, amplitude_db=-3.0):
+    """In-band SNDR of a tone record over the whole band, and the parts it is made of."""
+    fit = aligned_fit(means, codes, first)
+    if not 0.8 < fit.gain < 1.25:
+        raise MeasureError(f"fitted gain {fit.gain:.4f} of the ideal response is not near 1")
+    frequency = FS_HZ * tone_bin / record
+    signal, _ = tone_power(fit.fitted, frequency)
+    error = in_band_error_power(fit.error, frequency)
+    quantisation = quantisation_to_signal(tone_bin, record, fit.pole, amplitude_db)
+    return {
+        "sndr_db": -10 * math.log10(quantisation + error / signal),
+        "error_uvrms": 1e6 * math.sqrt(error),
+        "quantisation_db": -10 * math.log10(quantisation),
+        "pole": fit.pole,
+        "gain": fit.gain,
+        "offset_v": fit.offset,
+        "delay_cycles": fit.delay,
+    }

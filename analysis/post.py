@@ -41,10 +41,16 @@ def cycle_record(path, cycles, columns=1):
 def tone(folder, args):
     print(f"tone: reading {folder / 'tone.txt'}", flush=True)
     _, _, (vd, vc) = cycle_record(folder / "tone.txt", args.start + args.record, columns=2)
-    record = vd[args.start:]
-    report("sndr_db", measure.sndr_db(record, args.bin))
+    codes = measure.modulator_codes(args.start + args.record, args.bin, args.modulator_record)
+
+    # Fit the ideal response to the same codes and count the rest of the band as error
+    print(f"tone: fitting {args.record} cycle means from cycle {args.start}", flush=True)
+    result = measure.tone_sndr(vd[args.start:], codes, args.start, args.bin, args.modulator_record)
+    for name in ("sndr_db", "error_uvrms", "quantisation_db", "pole", "gain", "offset_v", "delay_cycles"):
+        report(name, result[name])
+    report("f3db_khz", measure.corner_khz(result["pole"]))
     report("out_cm_v", float(np.mean(vc[args.start:])))
-    report("out_peak_v", float(np.max(np.abs(record))))
+    report("out_peak_v", float(np.max(np.abs(vd[args.start:]))))
     seconds = analysis_seconds(folder / "run.log")
     if seconds is not None:
         report("seconds_per_cycle", seconds / (args.start + args.record + 1))
@@ -78,6 +84,29 @@ def test_mode(folder, args):
         raise measure.MeasureError(f"test-mode readings {readings} are not near {nominal} V")
     errors = measure.element_errors_pct(readings)
     report("element_error_pct", float(np.max(np.abs(errors))))
+
+
+def bit_probe(folder, args):
+    print(f"bit_probe: reading {folder / 'bit_probe.txt'}", flush=True)
+    time, columns = measure.read_columns(folder / "bit_probe.txt", 21)
+    elements, bits = columns[5:13], columns[13:21]
+    half = supply_volts() / 2
+    cycles = int((time[-1] - FIRST_EDGE_S) / PERIOD_S) - 1
+    if cycles <= args.skip:
+        raise measure.MeasureError(f"record of {cycles} cycles is shorter than the {args.skip} skipped")
+
+    # Compare ELEM at the end of phase 1 with the latched bit late in phase 2
+    errors = 0
+    for cycle in range(args.skip, cycles):
+        sampled = FIRST_EDGE_S + cycle * PERIOD_S + PERIOD_S / 2 - 8e-9
+        held = FIRST_EDGE_S + cycle * PERIOD_S + 0.8 * PERIOD_S
+        wanted = [measure.samples_at(time, element, [sampled])[0] > half for element in elements]
+        latched = [measure.samples_at(time, bit, [held])[0] > half for bit in bits]
+        if wanted != latched:
+            errors += 1
+            print(f"bit_probe: cycle {cycle}: ELEM {wanted} latched {latched}", flush=True)
+    report("cycles_checked", cycles - args.skip)
+    report("bit_errors", errors)
 
 
 def filter_step(folder, args):
@@ -161,8 +190,9 @@ def main(argv=None):
 
     command = commands.add_parser("tone")
     command.add_argument("--start", type=int, default=64)
-    command.add_argument("--record", type=int, default=2048)
+    command.add_argument("--record", type=int, default=1024)
     command.add_argument("--bin", type=int, default=4)
+    command.add_argument("--modulator-record", type=int, default=2048)
     command.set_defaults(handler=tone)
 
     command = commands.add_parser("test_mode")
@@ -170,6 +200,10 @@ def main(argv=None):
     command.add_argument("--hold", type=int, default=24)
     command.add_argument("--window", type=int, default=8)
     command.set_defaults(handler=test_mode)
+
+    command = commands.add_parser("bit_probe")
+    command.add_argument("--skip", type=int, default=5)
+    command.set_defaults(handler=bit_probe)
 
     command = commands.add_parser("filter_step")
     command.add_argument("--step", type=int, default=32)

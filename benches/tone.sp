@@ -1,11 +1,11 @@
-* lightstepdac tone: -3 dBFS at bin 4 of 2048 through the whole core
+* lightstepdac tone: -3 dBFS at 6 kHz through the whole core
 
 .include circuits/dac_core.spice
 .include benches/common/fixtures.spice
 .include benches/common/long_run.spice
 
 .param period=325.52n
-.param cycles=2113
+.param cycles=1089
 
 * supply, clock and reset
 VDD VDD 0 {vdd}

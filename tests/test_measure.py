@@ -182,3 +182,110 @@ def test_read_columns_refuses_garbled_files(tmp_path):
         measure.read_columns(good, 1)
     with pytest.raises(measure.MeasureError):
         measure.read_columns(tmp_path / "missing.txt", 1)
+
+
+# Tone against the ideal response to its own codes
+
+TONE_BIN, TONE_RECORD = 4, 2048
+TONE_HZ = FS * TONE_BIN / TONE_RECORD
+
+
+def dwa_levels(codes, sigma=0.0, seed=5):
+    """Element sums of a DWA ring of eight with weights drawn at sigma."""
+    rng = np.random.default_rng(seed)
+    weights = 1 + sigma * rng.standard_normal(8)
+    weights += 1 - weights.mean()
+    pointer = 0
+    levels = []
+    for code in codes:
+        high = sum(weights[(pointer + k) % 8] for k in range(code))
+        levels.append(2 * high - weights.sum())
+        pointer = (pointer + code) % 8
+    return np.array(levels)
+
+
+def core_record(cycles, sigma=0.0, hd3_db=None, noise_uv=0.0, delay=2, seed=7):
+    """Cycle means of an ideal core with element mismatch, third-order distortion and white noise."""
+    codes = measure.modulator_codes(cycles, TONE_BIN, TONE_RECORD)
+    response = measure.lossy_response(dwa_levels(codes, sigma, seed), 0.815)
+    response = np.concatenate((np.zeros(delay), response))[:cycles]
+    means = 0.6 * response + 0.4 * np.concatenate(([0.0], response[:-1])) + 2e-3
+    if hd3_db is not None:
+        peak = 0.8 * 10 ** (-3 / 20)
+        means = means - 4 * 10 ** (hd3_db / 20) / peak ** 2 * means ** 3
+    means = means + noise_uv * 1e-6 * np.random.default_rng(seed + 1).standard_normal(cycles)
+    return codes, means
+
+
+def test_modulator_codes_follow_the_tone():
+    codes = measure.modulator_codes(TONE_RECORD, TONE_BIN, TONE_RECORD)
+    assert codes.min() >= 0 and codes.max() <= 8
+    level = (2 * codes - 8) / 8
+    n = np.arange(TONE_RECORD)
+    fitted = 2 / TONE_RECORD * np.dot(level, np.sin(2 * np.pi * TONE_BIN * n / TONE_RECORD))
+    assert fitted == pytest.approx(10 ** (-3 / 20), rel=0.01)
+
+
+def test_tone_sndr_of_the_ideal_core_is_its_quantisation():
+    codes, means = core_record(1100)
+    result = measure.tone_sndr(means[64:1088], codes, 64, TONE_BIN, TONE_RECORD)
+    assert result["error_uvrms"] < 0.01
+    assert result["sndr_db"] == pytest.approx(result["quantisation_db"], abs=0.01)
+    assert result["delay_cycles"] == 2
+    assert result["pole"] == pytest.approx(0.815, abs=1e-6)
+    assert result["gain"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_tone_sndr_counts_flat_in_band_error_over_the_whole_band():
+    codes, means = core_record(1100)
+    record = means[64:1088]
+    error_rms = 30e-6
+    rng = np.random.default_rng(11)
+    # Spread the error evenly over the record's own in-band bins, the tone's bin left out
+    spectrum = np.zeros(record.size // 2 + 1, dtype=complex)
+    bins = [k for k in range(1, int(20e3 * record.size / FS) + 1) if k != record.size * TONE_BIN // TONE_RECORD]
+    spectrum[bins] = np.exp(2j * np.pi * rng.random(len(bins)))
+    error = np.fft.irfft(spectrum, record.size)
+    error *= error_rms / np.sqrt(np.mean(error ** 2))
+    result = measure.tone_sndr(record + error, codes, 64, TONE_BIN, TONE_RECORD)
+
+    signal = 0.5 * (0.8 * 10 ** (-3 / 20)) ** 2
+    quantisation = 10 ** (-result["quantisation_db"] / 10)
+    expected = -10 * math.log10(quantisation + error_rms ** 2 / signal)
+    print(f"flat error: read {result['sndr_db']:.2f} dB, expected {expected:.2f} dB")
+    assert result["sndr_db"] == pytest.approx(expected, abs=0.5)
+    assert result["error_uvrms"] == pytest.approx(1e6 * error_rms, rel=0.06)
+
+
+@pytest.mark.parametrize("start", [64, 2000, 6000])
+def test_short_record_reads_the_long_one(start):
+    impairments = dict(sigma=0.0025, hd3_db=-85, noise_uv=20)
+    codes, means = core_record(16448 + 64, **impairments)
+    long_result = measure.tone_sndr(means[64:16448 + 64], codes, 64, TONE_BIN, TONE_RECORD)
+    short_result = measure.tone_sndr(means[start:start + 1024], codes, start, TONE_BIN, TONE_RECORD)
+    print(f"start {start}: short {short_result['sndr_db']:.2f} dB, long {long_result['sndr_db']:.2f} dB")
+    assert short_result["sndr_db"] == pytest.approx(long_result["sndr_db"], abs=1.0)
+
+
+def test_tone_sndr_sees_distortion():
+    codes, means = core_record(1100, hd3_db=-70)
+    result = measure.tone_sndr(means[64:1088], codes, 64, TONE_BIN, TONE_RECORD)
+    assert result["sndr_db"] == pytest.approx(70.0, abs=0.3)
+
+
+def test_tone_sndr_refuses_a_wrong_sign_or_gain():
+    codes, means = core_record(1100)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_sndr(-means[64:1088], codes, 64, TONE_BIN, TONE_RECORD)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_sndr(0.5 * means[64:1088], codes, 64, TONE_BIN, TONE_RECORD)
+
+
+def test_tone_sndr_refuses_bad_records():
+    codes, means = core_record(1100)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_sndr(means[64:100], codes, 64, TONE_BIN, TONE_RECORD)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_sndr(np.full(1024, np.nan), codes, 64, TONE_BIN, TONE_RECORD)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_sndr(means[64:1088], codes[:500], 64, TONE_BIN, TONE_RECORD)

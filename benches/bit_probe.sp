@@ -1,0 +1,41 @@
+* lightstepdac bit probe: latched bits against the selector's ELEM, tone codes
+
+.include circuits/dac_core.spice
+.include benches/common/fixtures.spice
+.include benches/common/long_run.spice
+
+.param period=325.52n
+.param cycles=120
+
+* supply, clock and reset
+VDD VDD 0 {vdd}
+VBENCH VBENCH 0 {vdd}
+Vclk CLK_SOURCE 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+Rclk CLK_SOURCE CLK 50
+Vreset RESET_N 0 pwl(0 0 100n 0 101n {vdd})
+
+* modulator and selector
+.model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/dac_stimulus.vvp" "+mode:tone" "+bin:4" "+record:2048"]
+
+* core
+Xbench VDD VBENCH 0 CLK RESET_N OUTP OUTN bench_dac
+
+* start near the operating point, since the summing nodes have no DC path
+.ic v(outp)=0.9 v(outn)=0.9 v(xbench.xcore.sump)=0.4 v(xbench.xcore.sumn)=0.4
+
+.tran 0.5n {10n+cycles*period} 0 5n
+
+.control
+save v(outp) v(outn) v(xbench.xcore.ph1) v(xbench.xcore.ph2d) v(xbench.xcore.sump) v(xbench.xcore.sumn)
++ v(xbench.e0) v(xbench.e1) v(xbench.e2) v(xbench.e3) v(xbench.e4) v(xbench.e5) v(xbench.e6) v(xbench.e7)
++ v(xbench.xcore.xarray.bit0) v(xbench.xcore.xarray.bit1) v(xbench.xcore.xarray.bit2) v(xbench.xcore.xarray.bit3)
++ v(xbench.xcore.xarray.bit4) v(xbench.xcore.xarray.bit5) v(xbench.xcore.xarray.bit6) v(xbench.xcore.xarray.bit7)
+run
+rusage all
+let vd = v(outp) - v(outn)
+wrdata bit_probe.txt vd v(xbench.xcore.ph1) v(xbench.xcore.ph2d) v(xbench.xcore.sump) v(xbench.xcore.sumn)
++ v(xbench.e0) v(xbench.e1) v(xbench.e2) v(xbench.e3) v(xbench.e4) v(xbench.e5) v(xbench.e6) v(xbench.e7)
++ v(xbench.xcore.xarray.bit0) v(xbench.xcore.xarray.bit1) v(xbench.xcore.xarray.bit2) v(xbench.xcore.xarray.bit3)
++ v(xbench.xcore.xarray.bit4) v(xbench.xcore.xarray.bit5) v(xbench.xcore.xarray.bit6) v(xbench.xcore.xarray.bit7)
+.endc
+.end
