@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/vvp/dac_stimulus.vvp
 
-.PHONY: all vvp tone test pytest signoff pending clean
+.PHONY: all vvp tone test pytest signoff pending clean convergence budget_mismatch crossings
 
 all: tone
 
@@ -36,3 +36,22 @@ pending:
 
 clean:
 	rm -rf build
+
+# Long-run solver settings against reference runs (300-cycle tone at tt and ss_cold)
+convergence: $(VVP)
+	@for corner in tt ss_cold; do \
+	    signoff sim signoff/lightstepdac.toml bit_probe --corner $$corner --out build/convergence/base_$$corner || exit 1; \
+	    $(PYTHON) scripts/convergence.py build/convergence/base_$$corner/spec/bit_probe/$$corner \
+	        build/convergence/$$corner > build/convergence/$$corner.txt; status=$$?; \
+	    cat build/convergence/$$corner.txt; [ $$status -eq 0 ] || exit 1; \
+	done
+
+# Test mode with unit capacitors at the budgeted 0.25% mismatch, five fixed seeds, schematic array
+budget_mismatch: $(VVP)
+	signoff sim signoff/lightstepdac.toml test_mode --corner tt --schematic --out build/budget_mismatch/base
+	$(PYTHON) scripts/budget_mismatch.py build/budget_mismatch/base/spec/test_mode/tt build/budget_mismatch \
+	    > build/budget_mismatch/result.txt; status=$$?; cat build/budget_mismatch/result.txt; exit $$status
+
+# Each block's shortest bench at the crossings of the ranges, outside CI, written to doc/crossings.md
+crossings: $(VVP)
+	$(PYTHON) scripts/crossings.py

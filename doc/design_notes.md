@@ -83,6 +83,15 @@ and corner that showed them.
   on stiff nodes. The same run under Gear integration reads 0.045%, so the long decks now use `method=gear`.
 - The settling post failed at ss_cold, because NumPy refuses `float()` of a one-element array. It takes the
   element.
+- The tone measure counted only bins 8 to 13 of the 2048-point spectrum as noise, so unshaped in-band error read
+  high, and its 2048-cycle record was the largest single cost of CI. `tone` now records 1024 cycle means after 64
+  cycles of start, fits the ideal lossy-integrator response to the modulator's own codes (offset, gain, pole and the
+  code delay), and counts everything left in the band as error: the tone's harmonics as fitted lines and the rest
+  from a plain periodogram scaled to the exact band. The modulator's in-band quantisation noise, which a short
+  record cannot resolve, comes from a 65,536-cycle ideal run of the same tone and filter. In the pytest tests a
+  flat in-band error reads within 0.1 dB of its known power, and 1024-cycle records at three start offsets read
+  within 0.5 dB of a 16,448-cycle record with the same mismatch, distortion and noise. A Blackman-Harris window on
+  the residual read up to 1.5 dB optimistic, because its main lobe carried the last in-band bins out of the band.
 - `rusage totaltime` printed nothing in batch mode, so `tone` gave no seconds per cycle. The deck calls
   `rusage all`, whose total analysis time the post divides by the cycles.
 
@@ -120,6 +129,15 @@ and corner that showed them.
   (`ota_gain`, -46 mV at ss_cold). Under Gear integration the same circuit read 22.87 dB, with large errors in
   about 900 of the 2048 cycle means and the common mode intact. The two runs disagree by far more than the
   integration method should allow, so the cause at ss_cold is not settled. It is open, with the OTA headroom.
+- The ss_cold failure was the bit latch. A probe of 120 tone cycles at ss_cold (`bit_probe`, which compares each
+  latched bit late in phase 2 with ELEM at the end of phase 1) found 12 cycles whose latched bits differed from
+  ELEM, always bits that followed ELEM as it changed early in phase 2, when the latch should hold. The latch took
+  ELEM through a transmission gate, so the held node shared a device with a net that swings the full supply in
+  about 1 ns while only a 0.42 um feedback gate held it. With the long-run tolerances the solver crossed that
+  node into the other state in one step. A latch of two clocked inverters, in which ELEM drives only gates and the
+  clock devices sit next to the held node, gave no mismatch in 114 cycles, and the tone at ss_cold went from
+  22.87 dB to 85.61 dB (`signoff sim tone --corner ss_cold`, 1024-cycle record, whole band). The same run at tt
+  reads 87.79 dB.
 - `startup` at tt and ss_hot gave no value in the signoff run of 2026-12-25, because ngspice's `d_cosim` printed
   two "time reversal in Icarus Shim VPI" errors in each run. The analog solver had stepped back after Icarus had
   advanced. The runs of the first cut, with a trtol of 1, printed none. This is open.
