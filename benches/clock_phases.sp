@@ -10,21 +10,74 @@ RCLK clk_src clk 50
 
 XCG vdd 0 clk ph1 ph1e ph1d ph2 ph2e ph2d clkd clock_generator
 
-* estimated loads: top-plate and Cd switch gates, latches and bootstrap clocks, reference logic
-CE1 ph1e 0 0.35p
-CE2 ph2e 0 0.35p
-CM1 ph1 0 1.4p
-CM2 ph2 0 1.4p
-CD1 ph1d 0 1.4p
-CD2 ph2d 0 1.4p
+* bench levels for the switch sources and drains
+VCMI vcmi 0 0.4
+VCM vcm 0 0.9
 
-* selector clock load through a kit buffer
+* wire estimate of dac_core on every phase net
+CW1 ph1 0 60f
+CW1E ph1e 0 60f
+CW1D ph1d 0 60f
+CW2 ph2 0 60f
+CW2E ph2e 0 60f
+CW2D ph2d 0 60f
+
+* PH1: bit-latch clocks of the array, CMFB phase inverter and plate-Y switches, CMFB plate-X bootstraps
+XL1CP ph1_lb ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XL1CN ph1_lb ph1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1IN 0 ph1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1FP vdd ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XL1IP ph1_cb ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1IN2 ph1_cb ph1 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL1Y vcm ph1 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1XP vdd 0 ph1 vcm ph1_xp bootstrap_switch wsw=1 wcb=8
+XL1XN vdd 0 ph1 vcm ph1_xn bootstrap_switch wsw=1 wcb=8
+CL1XP ph1_xp 0 0.3p
+CL1XN ph1_xn 0 0.3p
+
+* PH1E: top-plate switches of the array to VCMI, plate-B switches of Cd
+XL1EA vcmi ph1e vcmi 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XL1EB vcmi ph1e vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 m=2 ad=1.16 as=2.32 pd=9.16 ps=10.32
+
+* PH1D: plate-select decode of the array, phase-1 Cd bootstraps
+XL1DP vdd ph1d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL1DN 0 ph1d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL1DS1 vdd 0 ph1d vcm ph1d_sp bootstrap_switch wsw=1 lsw=0.3 wcb=11
+XL1DS2 vdd 0 ph1d vcm ph1d_sn bootstrap_switch wsw=1 lsw=0.3 wcb=11
+CL1DS1 ph1d_sp 0 0.5p
+CL1DS2 ph1d_sn 0 0.5p
+
+* PH2: CMFB phase inverter and plate-Y switches, CMFB plate-X bootstraps
+XL2IP ph2_cb ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2IN ph2_cb ph2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XL2Y vcm ph2 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2XP vdd 0 ph2 vcm ph2_xp bootstrap_switch wsw=1 wcb=8
+XL2XN vdd 0 ph2 vcm ph2_xn bootstrap_switch wsw=1 wcb=8
+CL2XP ph2_xp 0 0.3p
+CL2XN ph2_xn 0 0.3p
+
+* PH2E: top-plate switches of the array to the summing nodes, plate-B switches of Cd
+XL2EA vcmi ph2e vcmi 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XL2EB vcmi ph2e vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 m=2 ad=1.16 as=2.32 pd=9.16 ps=10.32
+
+* PH2D: plate-select decode of the array, phase-2 Cd bootstraps
+XL2DP vdd ph2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL2DN 0 ph2d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2DS1 vdd 0 ph2d vcm ph2d_sp bootstrap_switch wsw=6 wcb=11
+XL2DS2 vdd 0 ph2d vcm ph2d_sn bootstrap_switch wsw=6 wcb=11
+CL2DS1 ph2d_sp 0 0.5p
+CL2DS2 ph2d_sn 0 0.5p
+
+* selector clock through the bench buffer of the whole-core decks
 XKP clkd_b clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKN clkd_b clkd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CK clkd 0 20f
 
 .tran 0.02n {3*tclk+20n}
-.save v(clk) v(ph1) v(ph1e) v(ph1d) v(ph2) v(ph2e) v(ph2d) v(clkd)
+.save v(vdd) v(clk) v(ph1) v(ph1e) v(ph1d) v(ph2) v(ph2e) v(ph2d) v(clkd)
+.save v(xcg.clk_b) v(xcg.clk_r) v(xcg.clk_s)
+.save v(xcg.g1_s) v(xcg.a1) v(xcg.e1_b) v(xcg.m1) v(xcg.m1_b) v(xcg.d1) v(xcg.d1_b) v(xcg.f1)
+.save v(xcg.g2_s) v(xcg.a2) v(xcg.e2_b) v(xcg.m2) v(xcg.m2_b) v(xcg.d2) v(xcg.d2_b) v(xcg.f2)
 
 .control
 run
@@ -142,5 +195,38 @@ let edge_max_ns = maximum(edges)
 echo rise and fall times of ph1e ph1 ph1d ph2e ph2 ph2d, ns: $&edges
 print edge_max_ns
 print clkd_delay_ns
+
+* largest excursion beyond either rail after the first cycle
+let rail = maximum(v(vdd))
+let phase_excursion_mv = 0
+foreach node ph1 ph1e ph1d ph2 ph2e ph2d clkd
+  meas tran top max v($node) from=$&t0
+  meas tran bottom min v($node) from=$&t0
+  if 1e3*(top - rail) > phase_excursion_mv
+    let phase_excursion_mv = 1e3*(top - rail)
+  end
+  if -1e3*bottom > phase_excursion_mv
+    let phase_excursion_mv = -1e3*bottom
+  end
+end
+let inner_excursion_mv = 0
+set worst = none
+foreach node clk_b clk_r clk_s g1_s a1 e1_b m1 m1_b d1 d1_b f1 g2_s a2 e2_b m2 m2_b d2 d2_b f2
+  meas tran top max v(xcg.$node) from=$&t0
+  meas tran bottom min v(xcg.$node) from=$&t0
+  let before = inner_excursion_mv
+  if 1e3*(top - rail) > inner_excursion_mv
+    let inner_excursion_mv = 1e3*(top - rail)
+  end
+  if -1e3*bottom > inner_excursion_mv
+    let inner_excursion_mv = -1e3*bottom
+  end
+  if inner_excursion_mv > before
+    set worst = $node
+  end
+end
+echo largest inner excursion at node $worst
+print phase_excursion_mv
+print inner_excursion_mv
 .endc
 .end
