@@ -157,11 +157,13 @@ def stress(folder, args):
     print(f"stress: {len(devices)} MOS devices, reading {folder / args.raw}", flush=True)
     results = terminal_stress(devices, read_raw(folder / args.raw), args.from_s)
 
-    # Keep the boosted switch gates apart, since their channel shields the oxide from the bulk
+    # Name the worst devices
     results.sort(key=lambda result: result["volts"], reverse=True)
     for result in results[:args.show]:
         print(f"stress: {result['name']} {result['pair']} {result['volts']:.4f} V at {result['time'] * 1e9:.2f} ns",
               flush=True)
+
+    # Report gate to bulk apart, since a bootstrapped switch's channel shields its oxide from the bulk
     boosted = max(results, key=lambda result: result["gate_bulk"])
     print(f"stress: largest gate-bulk voltage {boosted['gate_bulk']:.4f} V at {boosted['name']}", flush=True)
     report("max_terminal_v", results[0]["volts"])
