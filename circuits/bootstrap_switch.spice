@@ -2,11 +2,13 @@
 
 .subckt bootstrap_switch VDD VSS CLK IN OUT wsw=6 lsw=0.15 wcb=11
 
-* local clock complements, minimum sizes for a 5 fF clock pin
-XI1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2N CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XI2P CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* local clock complements, minimum widths for a small clock pin
+* The 2/1 um first inverter drove its light inner nodes so hard that each edge cost the
+* whole-core runs extra Newton iterations at -40 C.
+XI1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * boot capacitor, about 12 times the 20 fF on the gate node; bottom plate on the driven side
 XCB CT CB sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb}
