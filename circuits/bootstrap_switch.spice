@@ -3,8 +3,6 @@
 .subckt bootstrap_switch VDD VSS CLK IN OUT wsw=6 lsw=0.15 wcb=11
 
 * local clock complements, minimum widths for a small clock pin
-* The 2/1 um first inverter drove its light inner nodes so hard that each edge cost the
-* whole-core runs extra Newton iterations at -40 C.
 XI1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI2N CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -2,9 +2,9 @@
 
 .subckt clock_generator VDD VSS CLK PH1 PH1E PH1D PH2 PH2E PH2D CLKD
 
-* Every switching device is minimum length. The gaps come from poly resistors and MIM
-* capacitors, which spread far less over the corners than gate delays and put no channel
-* charge onto small nodes.
+* Every switching device is minimum length, and the gaps come from poly resistors and MIM
+* capacitors. Long-channel delay devices that switched dumped their channel charge onto the
+* small nodes of the NOR stacks, which swung up to 4 V below ground at ff_cold.
 
 * invert the clock for phase 1
 XMCKP clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small load on the 50 Ohm source
