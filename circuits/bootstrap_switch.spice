@@ -28,12 +28,12 @@ XPP P CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd
 XPS P CLKD CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPH P G CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gate discharge through XMK, which keeps XMD's drain below VDD while the gate is boosted
+* gate discharge, 2 um against XMG; XMK keeps XMD's drain below VDD while the gate is boosted
 * XMH holds K at VDD while the switch is on. Left floating, K followed the boosted gate up
-* through XMK's leakage and put the whole boost across XMD. XMD is weak beside XMK, so K
-* stays near VDD less a threshold while the gate falls and XMK never carries the whole boost.
+* through XMK's leakage and put the whole boost across XMD. Keep XMD strong: at 0.5 um the
+* gate fell so slowly that XMB pulled IN down through XMI, seven times the charge at turn-off.
 XMK G VDD K VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD K CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD K CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMH K CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: K stays within 0.1 V of VDD as the gate boosts
 
 * switch, 6 um: under 200 Ohm at 1.3 V at ss_cold, under 300 Ohm at ss_hot

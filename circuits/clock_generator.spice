@@ -13,12 +13,12 @@ XMCKN clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * delay the end of phase 2 to keep PH2 wide at ss
 * The resistor on the pull-up side slows only the rise of clk_s, which ends phase 2.
 XMSKP clk_r clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSK clk_r clk_s VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 94 kOhm
+XRSK clk_r clk_s VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 94 kOhm, PH2 156.6 ns at ss_cold
 XMSKN clk_s clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCSK clk_s VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
 
 * start phase 1 only after the delayed PH2D has fallen
-XMG1PA g1_s clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMG1PA g1_s clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair against single pull-downs
 XMG1PB a1 f2 g1_s VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMG1NA a1 clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMG1NB a1 f2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -31,14 +31,14 @@ XME12N PH1E e1_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87
 
 * delay PH1E and drive PH1
 XRM1 PH1E m1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ about 48 kOhm
-XCM1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCM1 m1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF, lead of 1.2 ns at ff_cold
 XMM12P m1_b m1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMM12N m1_b m1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM13P PH1 m1_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.11 pF of latch clocks and CMFB gates
 XMM13N PH1 m1_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * delay PH1 and drive PH1D
-XRD1 PH1 d1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XRD1 PH1 d1 VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ lag of 1.3 ns at ff_cold
 XCD1 d1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMD12P d1_b d1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD12N d1_b d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,11 +46,11 @@ XMD13P PH1D d1_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74
 XMD13N PH1D d1_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * delay PH1D for the non-overlap gap
-XRF1 PH1D f1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 94 kOhm
+XRF1 PH1D f1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 94 kOhm, gap of 2.5 ns at ff_cold
 XCF1 f1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * start phase 2 only after the delayed PH1D has fallen
-XMG2PA g2_s clk_s VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMG2PA g2_s clk_s VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair against single pull-downs
 XMG2PB a2 f1 g2_s VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMG2NA a2 clk_s VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMG2NB a2 f1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
