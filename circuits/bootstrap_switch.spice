@@ -2,11 +2,11 @@
 
 .subckt bootstrap_switch VDD VSS CLK IN OUT wsw=6 lsw=0.15 wcb=11
 
-* local clock complements, minimum sizes for a 5 fF clock pin
-XI1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XI2N CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XI2P CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* local clock complements, minimum widths for a small clock pin
+XI1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N CLKD CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P CLKD CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * boot capacitor, about 12 times the 20 fF on the gate node; bottom plate on the driven side
 XCB CT CB sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb}
@@ -29,8 +29,12 @@ XPS P CLKD CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd
 XPH P G CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gate discharge, 2 um against XMG; XMK keeps XMD's drain below VDD while the gate is boosted
+* XMH holds K at VDD while the switch is on. Left floating, K followed the boosted gate up
+* through XMK's leakage and put the whole boost across XMD. Keep XMD strong: at 0.5 um the
+* gate fell so slowly that XMB pulled IN down through XMI, seven times the charge at turn-off.
 XMK G VDD K VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD K CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH K CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: K stays within 0.1 V of VDD as the gate boosts
 
 * switch, 6 um: under 200 Ohm at 1.3 V at ss_cold, under 300 Ohm at ss_hot
 XSW OUT G IN VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf=2 ad={wsw*0.145} as={wsw*0.29} pd={wsw+0.58} ps={wsw+1.16}
