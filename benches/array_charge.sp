@@ -39,7 +39,13 @@ XN1 bits_b bits 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 XP2 elem bits_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2 elem bits_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XARR vdd 0 elem elem elem elem elem elem elem elem ph1 ph1e ph1d ph2e ph2d vrefp vrefn vcmi sump sumn dac_array
+XSEL vdd 0 elem elem elem elem elem elem elem elem ph1 ph1d ph2d
++ selp0 selpb0 seln0 selnb0 selp1 selpb1 seln1 selnb1 selp2 selpb2 seln2 selnb2 selp3 selpb3 seln3 selnb3
++ selp4 selpb4 seln4 selnb4 selp5 selpb5 seln5 selnb5 selp6 selpb6 seln6 selnb6 selp7 selpb7 seln7 selnb7 plate_select
+XARR vdd 0
++ selp0 selpb0 seln0 selnb0 selp1 selpb1 seln1 selnb1 selp2 selpb2 seln2 selnb2 selp3 selpb3 seln3 selnb3
++ selp4 selpb4 seln4 selnb4 selp5 selpb5 seln5 selnb5 selp6 selpb6 seln6 selnb6 selp7 selpb7 seln7 selnb7
++ ph1e ph2e vrefp vrefn vcmi sump sumn dac_array
 
 .tran 0.1n {3*tclk+10n}
 .save v(ph2) i(vsn) i(vsp)

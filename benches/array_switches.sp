@@ -66,7 +66,13 @@ XBF5 b5 e5 vdd bench_buffer
 XBF6 b6 e6 vdd bench_buffer
 XBF7 b7 e7 vdd bench_buffer
 
-XARR vdd 0 e0 e1 e2 e3 e4 e5 e6 e7 a_ph1 a_ph1e a_ph1d a_ph2e a_ph2d vrefp vrefn vcmi sump sumn dac_array
+XSEL vdd 0 e0 e1 e2 e3 e4 e5 e6 e7 a_ph1 a_ph1d a_ph2d
++ selp0 selpb0 seln0 selnb0 selp1 selpb1 seln1 selnb1 selp2 selpb2 seln2 selnb2 selp3 selpb3 seln3 selnb3
++ selp4 selpb4 seln4 selnb4 selp5 selpb5 seln5 selnb5 selp6 selpb6 seln6 selnb6 selp7 selpb7 seln7 selnb7 plate_select
+XARR vdd 0
++ selp0 selpb0 seln0 selnb0 selp1 selpb1 seln1 selnb1 selp2 selpb2 seln2 selnb2 selp3 selpb3 seln3 selnb3
++ selp4 selpb4 seln4 selnb4 selp5 selpb5 seln5 selnb5 selp6 selpb6 seln6 selnb6 selp7 selpb7 seln7 selnb7
++ a_ph1e a_ph2e vrefp vrefn vcmi sump sumn dac_array
 
 * static copies for on-resistance: phase 1 with element 0 high, and phase 2 at the kicked summing node
 VS1H s1h 0 {vdd}
@@ -77,19 +83,31 @@ VSK1 sk1 0 dc 0.71 ac 1
 VSK2 sk2 0 0.71
 VSK3 sk3 0 dc 0.4 ac 1
 VSK4 sk4 0 0.4
-XS1 vdd 0 s1e s0e s0e s0e s0e s0e s0e s0e s1h s1h s1h s1l s1l vrefp vrefn vcmi sk3 sk4 dac_array
+XSS1 vdd 0 s1e s0e s0e s0e s0e s0e s0e s0e s1h s1h s1l
++ s1selp0 s1selpb0 s1seln0 s1selnb0 s1selp1 s1selpb1 s1seln1 s1selnb1 s1selp2 s1selpb2 s1seln2 s1selnb2 s1selp3 s1selpb3 s1seln3 s1selnb3
++ s1selp4 s1selpb4 s1seln4 s1selnb4 s1selp5 s1selpb5 s1seln5 s1selnb5 s1selp6 s1selpb6 s1seln6 s1selnb6 s1selp7 s1selpb7 s1seln7 s1selnb7 plate_select
+XS1 vdd 0
++ s1selp0 s1selpb0 s1seln0 s1selnb0 s1selp1 s1selpb1 s1seln1 s1selnb1 s1selp2 s1selpb2 s1seln2 s1selnb2 s1selp3 s1selpb3 s1seln3 s1selnb3
++ s1selp4 s1selpb4 s1seln4 s1selnb4 s1selp5 s1selpb5 s1seln5 s1selnb5 s1selp6 s1selpb6 s1seln6 s1selnb6 s1selp7 s1selpb7 s1seln7 s1selnb7
++ s1h s1l vrefp vrefn vcmi sk3 sk4 dac_array
 
 * one unit capacitor alone, for its value at this corner
 VCU cu_top 0 dc 0 ac 1
 XCU cu_top 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XS2 vdd 0 s1e s0e s0e s0e s0e s0e s0e s0e s1h s1l s1l s1h s1h vrefp vrefn vcmi sk1 sk2 dac_array
+XSS2 vdd 0 s1e s0e s0e s0e s0e s0e s0e s0e s1h s1l s1h
++ s2selp0 s2selpb0 s2seln0 s2selnb0 s2selp1 s2selpb1 s2seln1 s2selnb1 s2selp2 s2selpb2 s2seln2 s2selnb2 s2selp3 s2selpb3 s2seln3 s2selnb3
++ s2selp4 s2selpb4 s2seln4 s2selnb4 s2selp5 s2selpb5 s2seln5 s2selnb5 s2selp6 s2selpb6 s2seln6 s2selnb6 s2selp7 s2selpb7 s2seln7 s2selnb7 plate_select
+XS2 vdd 0
++ s2selp0 s2selpb0 s2seln0 s2selnb0 s2selp1 s2selpb1 s2seln1 s2selnb1 s2selp2 s2selpb2 s2seln2 s2selnb2 s2selp3 s2selpb3 s2seln3 s2selnb3
++ s2selp4 s2selpb4 s2seln4 s2selnb4 s2selp5 s2selpb5 s2seln5 s2selnb5 s2selp6 s2selpb6 s2seln6 s2selnb6 s2selp7 s2selpb7 s2seln7 s2selnb7
++ s1l s1h vrefp vrefn vcmi sk1 sk2 dac_array
 
 .tran 0.1n {5*tclk}
 .save v(ph1) v(ph1e) v(ph1d) v(ph2) v(ph2e) v(ph2d) i(va1) i(va2) i(va3) i(va4) i(va5)
 + v(xarr.top_p0) v(xarr.top_n0) v(xarr.top_p1) v(xarr.top_n1) v(xarr.top_p2) v(xarr.top_n2)
 + v(xarr.top_p3) v(xarr.top_n3) v(xarr.top_p4) v(xarr.top_n4) v(xarr.top_p5) v(xarr.top_n5)
 + v(xarr.top_p6) v(xarr.top_n6) v(xarr.top_p7) v(xarr.top_n7)
-+ i(vcu) i(vsk1) i(vsk3) v(xarr.bit0) v(xarr.bit1) v(xs1.top_p0) v(xs1.bot_p0) v(xs1.bot_n0) v(xs2.top_p0)
++ i(vcu) i(vsk1) i(vsk3) v(xsel.bit0) v(xsel.bit1) v(xs1.top_p0) v(xs1.bot_p0) v(xs1.bot_n0) v(xs2.top_p0)
 
 .control
 * summing-node capacitance of the array in each phase, less the eight unit capacitors in phase 2
@@ -153,7 +171,7 @@ foreach k 0 1
     let tl = -1
     let tr = -1
     let tf = -1
-    meas tran tl when v(xarr.bit$k)=$&vh cross=$n td=$&t0
+    meas tran tl when v(xsel.bit$k)=$&vh cross=$n td=$&t0
     if tl < 0
       echo ERROR: latch $k made no change $n
       let missing = missing + 1

@@ -40,8 +40,8 @@ Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VC
 * absolute temperature for kT
 Btemp TEMPK 0 V = temper + 273.15
 
-.nodeset v(xcore2.xarray.bit0)={vdd} v(xcore2.xarray.bit1)={vdd} v(xcore2.xarray.bit2)={vdd} v(xcore2.xarray.bit3)={vdd}
-.nodeset v(xcore2.xarray.bit4)=0 v(xcore2.xarray.bit5)=0 v(xcore2.xarray.bit6)=0 v(xcore2.xarray.bit7)=0
+.nodeset v(xcore2.xselect.bit0)={vdd} v(xcore2.xselect.bit1)={vdd} v(xcore2.xselect.bit2)={vdd} v(xcore2.xselect.bit3)={vdd}
+.nodeset v(xcore2.xselect.bit4)=0 v(xcore2.xselect.bit5)=0 v(xcore2.xselect.bit6)=0 v(xcore2.xselect.bit7)=0
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
 
 .control

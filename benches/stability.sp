@@ -46,8 +46,8 @@ Vprobe_n2 OUTN2 OTAN2 dc 0 ac 0
 Iprobe_n2 0 OUTN2 dc 0 ac 0
 
 * latched bits of the phase 2 copy, which holds them without an input
-.nodeset v(xcore2.xarray.bit0)={vdd} v(xcore2.xarray.bit1)={vdd} v(xcore2.xarray.bit2)={vdd} v(xcore2.xarray.bit3)={vdd}
-.nodeset v(xcore2.xarray.bit4)=0 v(xcore2.xarray.bit5)=0 v(xcore2.xarray.bit6)=0 v(xcore2.xarray.bit7)=0
+.nodeset v(xcore2.xselect.bit0)={vdd} v(xcore2.xselect.bit1)={vdd} v(xcore2.xselect.bit2)={vdd} v(xcore2.xselect.bit3)={vdd}
+.nodeset v(xcore2.xselect.bit4)=0 v(xcore2.xselect.bit5)=0 v(xcore2.xselect.bit6)=0 v(xcore2.xselect.bit7)=0
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
 
 .control

@@ -7,8 +7,13 @@
 + ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7 OUTP OUTN CLKD OTAP OTAN
 Xbias VDD VSS IBIAS VBP VBPC VBN VBNC VBCM bias_distribution
 Xclock VDD VSS CLK PH1 PH1E PH1D PH2 PH2E PH2D CLKD clock_generator
-Xarray VDD VSS ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7 PH1 PH1E PH1D PH2E PH2D
-+ VREFP VREFN VCMI SUMP SUMN dac_array
+Xselect VDD VSS ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7 PH1 PH1D PH2D
++ SELP0 SELPB0 SELN0 SELNB0 SELP1 SELPB1 SELN1 SELNB1 SELP2 SELPB2 SELN2 SELNB2 SELP3 SELPB3 SELN3 SELNB3
++ SELP4 SELPB4 SELN4 SELNB4 SELP5 SELPB5 SELN5 SELNB5 SELP6 SELPB6 SELN6 SELNB6 SELP7 SELPB7 SELN7 SELNB7 plate_select
+Xarray VDD VSS
++ SELP0 SELPB0 SELN0 SELNB0 SELP1 SELPB1 SELN1 SELNB1 SELP2 SELPB2 SELN2 SELNB2 SELP3 SELPB3 SELN3 SELNB3
++ SELP4 SELPB4 SELN4 SELNB4 SELP5 SELPB5 SELN5 SELNB5 SELP6 SELPB6 SELN6 SELNB6 SELP7 SELPB7 SELN7 SELNB7
++ PH1E PH2E VREFP VREFN VCMI SUMP SUMN dac_array
 Xota VDD VSS SUMP SUMN OTAP OTAN VBP VBPC VBN VBNC VCMFB ota
 Xfeedback VDD VSS PH1E PH1D PH2E PH2D SUMP SUMN OUTP OUTN VCM VCMI lossy_feedback
 Xcmfb VDD VSS PH1 PH2 OUTP OUTN VCM VBCM VCMFB cmfb
