@@ -1,0 +1,236 @@
+# DAC unit-capacitor array
+
+# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl
+# Every coordinate is in um, with the array centre at the origin. The upper half holds the
+# P units and their switches, and the lower half is the same drawing turned by 180 degrees
+# about the centre, so each element's N unit is point-symmetric to its P unit.
+
+drc off
+snap internal
+set out build/layout/dac_array.gds
+file mkdir [file dirname $out]
+
+# unit grid: 6 x 6 units, the outer ring dummies
+set pitch_x 24.0
+set pitch_y 14.0
+
+# element of each P unit, keyed by row and column of the upper half
+set element_at {1,1 0 1,2 5 1,3 2 1,4 7 2,1 4 2,2 1 2,3 6 2,4 3}
+
+# bank: two tiers above the array, tier 1 for row 2 and tier 2 for row 1
+set tier_base {1 43.0 2 62.0}
+set strap_offset {1 10.0 2 8.0}
+set strap_end {1 53.0 2 67.0}
+set bus_left -82.5
+set bus_right 82.5
+
+# kit devices
+set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
+set nfet_small [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 guard 0 botc 0]
+set nfet_large [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 3 l 0.15 guard 0 botc 0]
+set pfet_ref [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 0.15 guard 0 botc 0]
+
+load dac_array
+set half 1
+
+# Paint a rectangle in the current half
+proc rect {layer x1 y1 x2 y2} {
+    global half
+    if {$half < 0} {
+        lassign [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]] x1 y1 x2 y2
+    }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Draw a via with its two landing pads
+proc via {cut lower upper x y {pad 0.4}} {
+    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $cut [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Place a cell by its origin in the current half
+proc place {cell x y} {
+    global half
+    if {$half < 0} {
+        set x [expr {-$x}]
+        set y [expr {-$y}]
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $cell 180 child 0 0 parent ${x}um ${y}um
+    } else {
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
+}
+
+# Label a net on one layer, as a port when asked
+proc tag {name layer x y {port 0}} {
+    global half
+    if {$half < 0} {
+        set x [expr {-$x}]
+        set y [expr {-$y}]
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    if {$port} { port make }
+}
+
+# Draw one switch: gate up to its line, drain down to the jog, source down to its bus
+# The kit cell puts its diffusion shift below the origin and its gate contact gate_offset above the diffusion.
+proc switch {cell width shift gate_offset x base gate_y source_y jog_y} {
+    place $cell $x [expr {$base + $width / 2.0 + $shift}]
+    set gate [expr {$base + $width + $gate_offset}]
+    rect m1 [expr {$x - 0.2}] [expr {$gate - 0.1}] [expr {$x + 0.2}] [expr {$gate_y + 0.3}]
+    via via1 m1 m2 $x $gate_y 0.3
+    rect m1 [expr {$x + 0.105}] [expr {$jog_y - 0.3}] [expr {$x + 0.7}] [expr {$base + 0.5}]
+    via via1 m1 m2 [expr {$x + 0.4}] $jog_y 0.3
+    rect m1 [expr {$x - 0.7}] [expr {$source_y - 0.3}] [expr {$x - 0.105}] [expr {$base + 0.5}]
+    via via1 m1 m2 [expr {$x - 0.4}] $source_y 0.3
+}
+
+# Draw the dummy ring and the 16 units, each half as the other turned
+foreach half {1 -1} {
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column < 6} {incr column} {
+            set x [expr {($column - 2.5) * $pitch_x}]
+            set y [expr {(2.5 - $row) * $pitch_y}]
+            place $unit_cap $x $y
+            if {$row == 0 || $column == 0 || $column == 5} {
+                # short the dummy and tie it to the VSS grid beside the MIM cap, which keeps via2 out from under it
+                rect m4 [expr {$x + 4.5}] [expr {$y - 5.3}] [expr {$x + 6.0}] [expr {$y + 5.3}]
+                rect m2 [expr {$x - 1.0}] [expr {$y - 0.6}] [expr {$x + 6.0}] [expr {$y + 0.6}]
+                rect via2 [expr {$x + 5.3}] [expr {$y - 0.3}] [expr {$x + 5.9}] [expr {$y + 0.3}]
+            }
+        }
+    }
+}
+set half 1
+rect m2 $bus_left 34.5 60.5 35.5
+rect m2 $bus_left -35.5 60.5 -34.5
+rect m2 -60.5 -35.5 -59.5 35.5
+rect m2 59.5 -35.5 60.5 35.5
+
+# Draw each half: straps from the units to the bank, and the switches
+foreach half {1 -1} {
+    if {$half > 0} {
+        set side p
+        set sum SUMN
+        set refp_gate SELPB
+        set refn_gate SELN
+    } else {
+        set side n
+        set sum SUMP
+        set refp_gate SELNB
+        set refn_gate SELP
+    }
+
+    foreach row {1 2} {
+        set tier [expr {3 - $row}]
+        set base [dict get $tier_base $tier]
+        set offset [dict get $strap_offset $tier]
+        set y [expr {(2.5 - $row) * $pitch_y}]
+        set jog [expr {$base + 5.0}]
+        set end [dict get $strap_end $tier]
+
+        for {set column 1} {$column <= 4} {incr column} {
+            set element [dict get $element_at $row,$column]
+            set x [expr {($column - 2.5) * $pitch_x}]
+            set top_x [expr {$x - $offset}]
+            set bottom_x [expr {$x + $offset}]
+
+            # top plate on metal 4, bottom plate on metal 3, equal lengths for every unit
+            rect m4 [expr {$top_x - 0.4}] [expr {$y - 0.4}] [expr {$x - 6.0}] [expr {$y + 0.4}]
+            rect m4 [expr {$top_x - 0.4}] [expr {$y - 0.4}] [expr {$top_x + 0.4}] $end
+            rect m3 [expr {$x + 6.4}] [expr {$y - 0.4}] [expr {$bottom_x + 0.4}] [expr {$y + 0.4}]
+            rect m3 [expr {$bottom_x - 0.4}] [expr {$y - 0.4}] [expr {$bottom_x + 0.4}] $end
+            via via3 m3 m4 $top_x $jog
+            via via2 m2 m3 $top_x $jog
+            via via2 m2 m3 $bottom_x $jog
+            tag top_$side$element m4 $top_x [expr {$y + 8.0}]
+            tag bot_$side$element m3 $bottom_x [expr {$y + 8.0}]
+
+            # jogs to the drains
+            rect m2 [expr {$top_x - 0.25}] [expr {$jog - 0.25}] [expr {$x - 1.2}] [expr {$jog + 0.25}]
+            rect m2 [expr {$x + 1.5}] [expr {$jog - 0.25}] [expr {$bottom_x + 0.25}] [expr {$jog + 0.25}]
+
+            # top-plate switches to VCMI and the summing node, reference switches
+            set device [expr {$base + 6.5}]
+            switch $nfet_small 1.5 0.155 0.275 [expr {$x - 5.0}] $device [expr {$base + 12.0}] [expr {$base + 3.6}] $jog
+            switch $nfet_large 3.0 0.155 0.275 [expr {$x - 2.0}] $device [expr {$base + 13.2}] [expr {$base + 2.4}] $jog
+            switch $nfet_small 1.5 0.155 0.275 [expr {$x + 1.5}] $device [expr {$base + 14.4}] [expr {$base + 1.2}] $jog
+            switch $pfet_ref 4.0 0.18 0.32 [expr {$x + 4.5}] $device [expr {$base + 14.4}] $base $jog
+            tag $refn_gate$element m2 [expr {$x + 1.5}] [expr {$base + 14.4}] 1
+            tag $refp_gate$element m2 [expr {$x + 4.5}] [expr {$base + 14.4}] 1
+
+            # well and tap of the reference PMOS
+            rect nwell [expr {$x + 3.5}] [expr {$base + 6.0}] [expr {$x + 6.7}] [expr {$base + 11.2}]
+            rect nsc [expr {$x + 5.75}] [expr {$base + 6.5}] [expr {$x + 6.25}] [expr {$base + 10.5}]
+            rect viali [expr {$x + 5.75}] [expr {$base + 7.0}] [expr {$x + 6.25}] [expr {$base + 10.0}]
+            rect m1 [expr {$x + 5.7}] [expr {$base + 6.5}] [expr {$x + 6.3}] [expr {$base + 16.0}]
+            via via1 m1 m2 [expr {$x + 6.0}] [expr {$base + 15.6}] 0.3
+        }
+
+        # buses of the tier
+        foreach level {0.0 1.2 2.4 3.6 12.0 13.2 15.6} {
+            set bus [expr {$base + $level}]
+            rect m2 $bus_left [expr {$bus - 0.25}] $bus_right [expr {$bus + 0.25}]
+        }
+        set tap [expr {$base + 16.8}]
+        rect psc -70.0 [expr {$tap - 0.25}] 70.0 [expr {$tap + 0.25}]
+        rect viali -70.0 [expr {$tap - 0.25}] 70.0 [expr {$tap + 0.25}]
+        rect m1 $bus_left [expr {$tap - 0.3}] $bus_right [expr {$tap + 0.3}]
+    }
+}
+set half 1
+
+# Join the buses of both halves on the left side
+set riser {VREFP -72.0 0.0 VREFN -73.4 1.2 SUM -74.8 2.4 VCMI -76.2 3.6 PH1E -77.6 12.0 PH2E -79.0 13.2 VDD -80.4 15.6}
+set low [expr {-[dict get $tier_base 2] - 17.0}]
+set high [expr {[dict get $tier_base 2] + 17.0}]
+foreach {name x level} $riser {
+    if {$name eq "SUM"} {
+        rect m3 [expr {$x - 0.3}] [expr {[dict get $tier_base 1] + $level - 0.4}] [expr {$x + 0.3}] [expr {[dict get $tier_base 2] + $level + 0.4}]
+        rect m3 [expr {$x - 0.3}] [expr {-[dict get $tier_base 2] - $level - 0.4}] [expr {$x + 0.3}] [expr {-[dict get $tier_base 1] - $level + 0.4}]
+    } else {
+        rect m3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+    }
+    foreach tier {1 2} {
+        set bus [expr {[dict get $tier_base $tier] + $level}]
+        via via2 m2 m3 $x $bus
+        set half -1
+        via via2 m2 m3 [expr {-$x}] $bus
+        set half 1
+    }
+}
+
+# VSS riser: tap strips on metal 1, dummy grid on metal 2
+set x -81.8
+rect m3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+foreach tier {1 2} {
+    set tap [expr {[dict get $tier_base $tier] + 16.8}]
+    foreach y [list $tap [expr {-$tap}]] {
+        via via1 m1 m2 $x $y 0.3
+        via via2 m2 m3 $x $y
+    }
+}
+via via2 m2 m3 $x 35.0
+via via2 m2 m3 $x -35.0
+
+# Label the ports
+foreach {name x level} $riser {
+    if {$name eq "SUM"} {
+        tag SUMN m3 $x [expr {[dict get $tier_base 1] + $level}] 1
+        tag SUMP m3 $x [expr {-[dict get $tier_base 1] - $level}] 1
+    } else {
+        tag $name m3 $x [expr {[dict get $tier_base 1] + $level}] 1
+    }
+}
+tag VSS m3 -81.8 0.0 1
+
+# Write the layout
+select top cell
+puts "dac_array: bounding box [box values]"
+gds write $out
+puts "dac_array: wrote $out"
+quit -noprompt
