@@ -40,6 +40,10 @@ Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VC
 * absolute temperature for kT
 Btemp TEMPK 0 V = temper + 273.15
 
+* one kit unit capacitor, for the unit value at this corner
+* The drawn array is simulated as extracted, whose devices are renumbered, so its own units can't be probed by name.
+XCU 0 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
 .nodeset v(xcore2.xselect.bit0)={vdd} v(xcore2.xselect.bit1)={vdd} v(xcore2.xselect.bit2)={vdd} v(xcore2.xselect.bit3)={vdd}
 .nodeset v(xcore2.xselect.bit4)=0 v(xcore2.xselect.bit5)=0 v(xcore2.xselect.bit6)=0 v(xcore2.xselect.bit7)=0
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
@@ -69,10 +73,7 @@ end
 let kt = 1.380649e-23 * v(tempk)
 
 * switched capacitances as built: unit elements, Cd and CI of each side
-let cu_sum = 0
-foreach k 0 1 2 3 4 5 6 7
-  let cu_sum = cu_sum + @c.xcore1.xarray.xc{$k}p.c1[capacitance] + @c.xcore1.xarray.xc{$k}n.c1[capacitance]
-end
+let cu_sum = 16 * @c.xcu.c1[capacitance]
 let cd_sum = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let cd_sum = cd_sum + @c.xcore1.xfeedback.xcdp{$k}.c1[capacitance] + @c.xcore1.xfeedback.xcdn{$k}.c1[capacitance]

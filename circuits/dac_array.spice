@@ -20,12 +20,6 @@ XMT0NS top_n0 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC0P top_p0 bot_p0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC0N top_n0 bot_n0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB0P bot_p0 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB0N bot_n0 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB0P bot_p0 VSS 10f $ estimated wire load
-CWB0N bot_n0 VSS 10f $ estimated wire load
-CWT0P top_p0 VSS 10f $ estimated wire load
-CWT0N top_n0 VSS 10f $ estimated wire load
 
 * switch the bottom plates
 XMR1PP bot_p1 SELPB1 VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,12 +36,6 @@ XMT1NS top_n1 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC1P top_p1 bot_p1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC1N top_n1 bot_n1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB1P bot_p1 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB1N bot_n1 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB1P bot_p1 VSS 10f $ estimated wire load
-CWB1N bot_n1 VSS 10f $ estimated wire load
-CWT1P top_p1 VSS 10f $ estimated wire load
-CWT1N top_n1 VSS 10f $ estimated wire load
 
 * switch the bottom plates
 XMR2PP bot_p2 SELPB2 VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -64,12 +52,6 @@ XMT2NS top_n2 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC2P top_p2 bot_p2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC2N top_n2 bot_n2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB2P bot_p2 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB2N bot_n2 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB2P bot_p2 VSS 10f $ estimated wire load
-CWB2N bot_n2 VSS 10f $ estimated wire load
-CWT2P top_p2 VSS 10f $ estimated wire load
-CWT2N top_n2 VSS 10f $ estimated wire load
 
 * switch the bottom plates
 XMR3PP bot_p3 SELPB3 VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,12 +68,6 @@ XMT3NS top_n3 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC3P top_p3 bot_p3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC3N top_n3 bot_n3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB3P bot_p3 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB3N bot_n3 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB3P bot_p3 VSS 10f $ estimated wire load
-CWB3N bot_n3 VSS 10f $ estimated wire load
-CWT3P top_p3 VSS 10f $ estimated wire load
-CWT3N top_n3 VSS 10f $ estimated wire load
 
 * switch the bottom plates
 XMR4PP bot_p4 SELPB4 VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -108,12 +84,6 @@ XMT4NS top_n4 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC4P top_p4 bot_p4 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC4N top_n4 bot_n4 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB4P bot_p4 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB4N bot_n4 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB4P bot_p4 VSS 10f $ estimated wire load
-CWB4N bot_n4 VSS 10f $ estimated wire load
-CWT4P top_p4 VSS 10f $ estimated wire load
-CWT4N top_n4 VSS 10f $ estimated wire load
 
 * switch the bottom plates
 XMR5PP bot_p5 SELPB5 VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -130,12 +100,6 @@ XMT5NS top_n5 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC5P top_p5 bot_p5 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC5N top_n5 bot_n5 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB5P bot_p5 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB5N bot_n5 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB5P bot_p5 VSS 10f $ estimated wire load
-CWB5N bot_n5 VSS 10f $ estimated wire load
-CWT5P top_p5 VSS 10f $ estimated wire load
-CWT5N top_n5 VSS 10f $ estimated wire load
 
 * switch the bottom plates
 XMR6PP bot_p6 SELPB6 VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -152,12 +116,6 @@ XMT6NS top_n6 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC6P top_p6 bot_p6 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC6N top_n6 bot_n6 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB6P bot_p6 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB6N bot_n6 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB6P bot_p6 VSS 10f $ estimated wire load
-CWB6N bot_n6 VSS 10f $ estimated wire load
-CWT6P top_p6 VSS 10f $ estimated wire load
-CWT6N top_n6 VSS 10f $ estimated wire load
 
 * switch the bottom plates
 XMR7PP bot_p7 SELPB7 VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -174,11 +132,5 @@ XMT7NS top_n7 PH2E SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0
 * unit capacitors, top plate (c0) first
 XC7P top_p7 bot_p7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC7N top_n7 bot_n7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-CB7P bot_p7 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CB7N bot_n7 VSS 12.5f $ estimated bottom-plate parasitic, 5% of the unit
-CWB7P bot_p7 VSS 10f $ estimated wire load
-CWB7N bot_n7 VSS 10f $ estimated wire load
-CWT7P top_p7 VSS 10f $ estimated wire load
-CWT7N top_n7 VSS 10f $ estimated wire load
 
 .ends dac_array
