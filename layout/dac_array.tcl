@@ -1,35 +1,33 @@
 # DAC unit-capacitor array
 
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl
-# Every coordinate is in um, with the array centre at the origin. The upper half holds the
-# P units and their switches, and the lower half is the same drawing turned by 180 degrees
-# about the centre, so each element's N unit is point-symmetric to its P unit.
-
 drc off
 snap internal
 set out build/layout/dac_array.gds
 file mkdir [file dirname $out]
 
-# unit grid: 6 x 6 units, the outer ring dummies
+# Set the unit grid, 6 x 6 with a ring of dummies
 set pitch_x 24.0
 set pitch_y 14.0
 
-# element of each P unit, keyed by row and column of the upper half
+# Assign the P units by row and column of the upper half
 set element_at {1,1 0 1,2 5 1,3 2 1,4 7 2,1 4 2,2 1 2,3 6 2,4 3}
 
-# bank: two tiers above the array, tier 1 for row 2 and tier 2 for row 1
+# Set the switch bank, tier 1 for row 2 and tier 2 for row 1
+# Every strap runs 46.4 um from its unit's centre, so those of row 2 continue 5 um past their landing.
 set tier_base {1 43.0 2 62.0}
 set strap_offset {1 10.0 2 8.0}
 set strap_end {1 53.0 2 67.0}
 set bus_left -82.5
 set bus_right 82.5
 
-# kit devices
+# Generate the kit devices
 set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
 set nfet_small [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 guard 0 botc 0]
 set nfet_large [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 3 l 0.15 guard 0 botc 0]
 set pfet_ref [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 0.15 guard 0 botc 0]
 
+# Coordinates are in um from the array centre. The lower half is the upper half turned by
+# 180 degrees, so each element's N unit is point-symmetric to its P unit.
 load dac_array
 set half 1
 
@@ -97,7 +95,8 @@ foreach half {1 -1} {
             set y [expr {(2.5 - $row) * $pitch_y}]
             place $unit_cap $x $y
             if {$row == 0 || $column == 0 || $column == 5} {
-                # short the dummy and tie it to the VSS grid beside the MIM cap, which keeps via2 out from under it
+                # short the dummy and tie it to the VSS grid
+                # The via2 sits beside the MIM cap, since via2 may not lie under capm.
                 rect m4 [expr {$x + 4.5}] [expr {$y - 5.3}] [expr {$x + 6.0}] [expr {$y + 5.3}]
                 rect m2 [expr {$x - 1.0}] [expr {$y - 0.6}] [expr {$x + 6.0}] [expr {$y + 0.6}]
                 rect via2 [expr {$x + 5.3}] [expr {$y - 0.3}] [expr {$x + 5.9}] [expr {$y + 0.3}]
@@ -111,7 +110,7 @@ rect m2 $bus_left -35.5 60.5 -34.5
 rect m2 -60.5 -35.5 -59.5 35.5
 rect m2 59.5 -35.5 60.5 35.5
 
-# Draw each half: straps from the units to the bank, and the switches
+# Draw the straps and switches of each half
 foreach half {1 -1} {
     if {$half > 0} {
         set side p
@@ -139,7 +138,7 @@ foreach half {1 -1} {
             set top_x [expr {$x - $offset}]
             set bottom_x [expr {$x + $offset}]
 
-            # top plate on metal 4, bottom plate on metal 3, equal lengths for every unit
+            # run the top plate on metal 4 and the bottom plate on metal 3
             rect m4 [expr {$top_x - 0.4}] [expr {$y - 0.4}] [expr {$x - 6.0}] [expr {$y + 0.4}]
             rect m4 [expr {$top_x - 0.4}] [expr {$y - 0.4}] [expr {$top_x + 0.4}] $end
             rect m3 [expr {$x + 6.4}] [expr {$y - 0.4}] [expr {$bottom_x + 0.4}] [expr {$y + 0.4}]
@@ -150,11 +149,11 @@ foreach half {1 -1} {
             tag top_$side$element m4 $top_x [expr {$y + 8.0}]
             tag bot_$side$element m3 $bottom_x [expr {$y + 8.0}]
 
-            # jogs to the drains
+            # jog to the drains
             rect m2 [expr {$top_x - 0.25}] [expr {$jog - 0.25}] [expr {$x - 1.2}] [expr {$jog + 0.25}]
             rect m2 [expr {$x + 1.5}] [expr {$jog - 0.25}] [expr {$bottom_x + 0.25}] [expr {$jog + 0.25}]
 
-            # top-plate switches to VCMI and the summing node, reference switches
+            # draw the top-plate and reference switches
             set device [expr {$base + 6.5}]
             switch $nfet_small 1.5 0.155 0.275 [expr {$x - 5.0}] $device [expr {$base + 12.0}] [expr {$base + 3.6}] $jog
             switch $nfet_large 3.0 0.155 0.275 [expr {$x - 2.0}] $device [expr {$base + 13.2}] [expr {$base + 2.4}] $jog
@@ -163,7 +162,7 @@ foreach half {1 -1} {
             tag $refn_gate$element m2 [expr {$x + 1.5}] [expr {$base + 14.4}] 1
             tag $refp_gate$element m2 [expr {$x + 4.5}] [expr {$base + 14.4}] 1
 
-            # well and tap of the reference PMOS
+            # tap the reference PMOS well
             rect nwell [expr {$x + 3.5}] [expr {$base + 6.0}] [expr {$x + 6.7}] [expr {$base + 11.2}]
             rect nsc [expr {$x + 5.75}] [expr {$base + 6.5}] [expr {$x + 6.25}] [expr {$base + 10.5}]
             rect viali [expr {$x + 5.75}] [expr {$base + 7.0}] [expr {$x + 6.25}] [expr {$base + 10.0}]
@@ -171,7 +170,7 @@ foreach half {1 -1} {
             via via1 m1 m2 [expr {$x + 6.0}] [expr {$base + 15.6}] 0.3
         }
 
-        # buses of the tier
+        # run the tier's buses and substrate tap
         foreach level {0.0 1.2 2.4 3.6 12.0 13.2 15.6} {
             set bus [expr {$base + $level}]
             rect m2 $bus_left [expr {$bus - 0.25}] $bus_right [expr {$bus + 0.25}]
@@ -204,7 +203,7 @@ foreach {name x level} $riser {
     }
 }
 
-# VSS riser: tap strips on metal 1, dummy grid on metal 2
+# Join VSS, the tap strips on metal 1 and the dummy grid on metal 2
 set x -81.8
 rect m3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
 foreach tier {1 2} {
