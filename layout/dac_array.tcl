@@ -13,10 +13,10 @@ set pitch_y 14.0
 set element_at {1,1 0 1,2 5 1,3 2 1,4 7 2,1 4 2,2 1 2,3 6 2,4 3}
 
 # Set the switch bank, tier 1 for row 2 and tier 2 for row 1
-# Every strap runs 46.4 um from its unit's centre, so those of row 2 continue 5 um past their landing.
+# Every unit's stub and strap together run 50.8 um, so the straps of both rows continue past their landing.
 set tier_base {1 43.0 2 62.0}
 set strap_offset {1 10.0 2 8.0}
-set strap_end {1 53.0 2 67.0}
+set strap_end {1 53.0 2 69.0}
 set bus_left -82.5
 set bus_right 82.5
 
