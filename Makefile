@@ -54,7 +54,7 @@ convergence: $(VVP)
 	@for corner in tt ss_cold; do \
 	    signoff sim signoff/lightstepdac.toml bit_probe --corner $$corner --out build/convergence/base_$$corner || exit 1; \
 	    $(PYTHON) scripts/convergence.py build/convergence/base_$$corner/spec/bit_probe/$$corner \
-	        build/convergence/$$corner > build/convergence/$$corner.txt; status=$$?; \
+	        build/convergence/$$corner --jobs 4 > build/convergence/$$corner.txt; status=$$?; \
 	    cat build/convergence/$$corner.txt; [ $$status -eq 0 ] || exit 1; \
 	done
 

@@ -1,11 +1,11 @@
-* lightstepdac device stress: terminal voltages of every MOS over eight cycles of the tone
+* lightstepdac device stress: terminal voltages of every MOS over the tone, after 16 cycles of start
 
 .include circuits/dac_core.spice
 .include benches/common/fixtures.spice
 .include benches/common/long_run.spice
 
 .param period=325.52n
-.param cycles=8
+.param cycles=24
 
 * supply, clock and reset
 VDD VDD 0 {vdd}

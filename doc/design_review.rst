@@ -177,3 +177,69 @@ The runs are listed in the README.
        element's small difference
      - ``test_mode`` (``analysis/post.py``)
      - Fixed: element error 0.036% to 0.042% over the four corners (test_mode).
+   * - R3-1
+     - The OTA's folding node sits at the weak-inversion booster's gate-source voltage (0.45 V at ss_cold), so the NMOS cascodes leave saturation below about 0.55 V at the output
+     - Serious
+     - An OTA whose every device keeps vds at or above vdsat over 0.5 to 1.3 V on each output at every corner, with the DR-3 gain kept
+     - ``ota_gain`` (least vds - vdsat of every device over the range, every corner); ``function`` at ss_cold
+     - STATUS_R31
+   * - R3-2
+     - The booster loops are unchecked and the settling tail at ss_hot (169.6 ns, 40% overshoot) comes from them
+     - Serious
+     - Booster loops designed for their place and their margins shown; the stability bench adds each booster loop and the main loops at +/-0.4 V a side, lowest margin as the row's figure
+     - ``stability`` at every corner; ``settling`` at ss_hot
+     - STATUS_R32
+   * - R3-3
+     - Whole-core figures moved with solver settings by more than the 80 dB row allows (tt 86.7 against 90.1 dB with the step limit, ss_cold 22.9 dB under Gear against 64.3 dB under the trapezoidal rule), and startup printed time reversals of ``d_cosim``
+     - Serious
+     - A reference run (default tolerances, 1 ns step limit, both methods) of a 300-cycle tone at tt and ss_cold; the long-run settings stand if the in-band cycle-mean difference stays under 13 uV rms and the methods agree; no run prints an ngspice error
+     - ``make convergence`` (scripts/convergence.py), result in doc/design_notes.md
+     - STATUS_R33
+   * - R3-4
+     - The SNDR measure counted 6 of the 13 in-band bins, so unshaped in-band error read 1.3 to 8.1 dB high
+     - Serious
+     - ``tone`` fits the ideal response to its own codes and counts the whole band: harmonics as fitted lines, the rest from a periodogram scaled to the exact band, plus the quantisation noise of a long ideal run
+     - ``tests/test_measure.py``: flat in-band error of known power read within 0.5 dB; the earlier tests kept
+     - Fixed: the flat-error test reads within 0.1 dB (pytest). tt reads 87.79 dB over the whole band against 89.96 dB with the old measure.
+   * - R3-5
+     - Cold whole-core runs cost four to five times as much as tt because switching long-channel devices of the clock generator drive small nodes beyond the rails
+     - Serious
+     - Minimum-length switching devices everywhere, long devices only as static resistors
+     - ``cost_probe`` (10 cycles, Newton iterations) at ff_cold against tt; ``tone`` and ``startup`` at ff_cold inside CI; ``clock_phases`` at every corner
+     - STATUS_R35
+   * - R3-6
+     - The bootstrapped switch's inner node K follows the boosted gate to 3.3 V at ff_cold, so XMD sees 3.3 V
+     - Serious
+     - Every device of the switch stays within the supply at every corner
+     - ``device_stress`` (largest gate-source, gate-drain or drain-source voltage of any MOS in the core), a row of the project's configuration held to 1.98 V
+     - STATUS_R36
+   * - R3-7
+     - CI took 83.5 minutes with ff_cold cut off by its time-out
+     - Serious
+     - A 1024-cycle tone record read against the ideal response to its codes (R3-4), and the clock generator of R3-5
+     - ``tests/test_measure.py``: 1024-cycle records within 1 dB of a 16,448-cycle record with the same distortion, noise and mismatch; CI time and CPU minutes of every bench in the README
+     - STATUS_R37
+   * - R3-8
+     - The CMFB block bench loaded VCMFB with 100 fF against about 8 pF of sink gates, so its gain and settling read eight times optimistic
+     - Minor
+     - Each block bench loaded by its next stage; the common-mode excursion at ss_cold printed
+     - ``cmfb_response``, ``clock_phases``
+     - STATUS_R38
+   * - R3-9
+     - The kit's MIM mismatch is one sixth of the 0.25% budget, so the five-seed test_mode figures show the kit's matching
+     - Minor
+     - State the sigma each figure carries, and run test_mode with per-unit offsets at the budgeted 0.25%
+     - ``make budget_mismatch`` (scripts/budget_mismatch.py, five fixed seeds), result in doc/design_notes.md
+     - STATUS_R39
+   * - R3-10
+     - The stability and noise benches used a hand copy of dac_core
+     - Minor
+     - One top-level netlist that every bench uses
+     - ``stability``, ``noise``
+     - STATUS_R310
+   * - R3-11
+     - At ss_cold the tone's error followed element switching, not output swing (22.9 dB under Gear)
+     - Serious
+     - The bit latch became two clocked inverters, so ELEM drives only gates and its edges in phase 2 cannot reach the held node; the transmission-gate latch had let bits follow ELEM during phase 2
+     - ``bit_probe`` (latched bits against ELEM every cycle, a row of the project's configuration at every corner); ``function`` at ss_cold; ``make convergence`` (both methods at ss_cold)
+     - Fixed: bit_probe found 12 wrong cycles in 114 at ss_cold before and none after; tone at ss_cold 85.61 dB (was 22.87 dB).
