@@ -28,14 +28,14 @@ Xbench VDD VBENCH 0 CLK RESET_N OUTP OUTN bench_dac
 .control
 save v(outp) v(outn) v(xbench.xcore.ph1) v(xbench.xcore.ph2d) v(xbench.xcore.sump) v(xbench.xcore.sumn)
 + v(xbench.e0) v(xbench.e1) v(xbench.e2) v(xbench.e3) v(xbench.e4) v(xbench.e5) v(xbench.e6) v(xbench.e7)
-+ v(xbench.xcore.xarray.bit0) v(xbench.xcore.xarray.bit1) v(xbench.xcore.xarray.bit2) v(xbench.xcore.xarray.bit3)
-+ v(xbench.xcore.xarray.bit4) v(xbench.xcore.xarray.bit5) v(xbench.xcore.xarray.bit6) v(xbench.xcore.xarray.bit7)
++ v(xbench.xcore.xselect.bit0) v(xbench.xcore.xselect.bit1) v(xbench.xcore.xselect.bit2) v(xbench.xcore.xselect.bit3)
++ v(xbench.xcore.xselect.bit4) v(xbench.xcore.xselect.bit5) v(xbench.xcore.xselect.bit6) v(xbench.xcore.xselect.bit7)
 run
 rusage all
 let vd = v(outp) - v(outn)
 wrdata bit_probe.txt vd v(xbench.xcore.ph1) v(xbench.xcore.ph2d) v(xbench.xcore.sump) v(xbench.xcore.sumn)
 + v(xbench.e0) v(xbench.e1) v(xbench.e2) v(xbench.e3) v(xbench.e4) v(xbench.e5) v(xbench.e6) v(xbench.e7)
-+ v(xbench.xcore.xarray.bit0) v(xbench.xcore.xarray.bit1) v(xbench.xcore.xarray.bit2) v(xbench.xcore.xarray.bit3)
-+ v(xbench.xcore.xarray.bit4) v(xbench.xcore.xarray.bit5) v(xbench.xcore.xarray.bit6) v(xbench.xcore.xarray.bit7)
++ v(xbench.xcore.xselect.bit0) v(xbench.xcore.xselect.bit1) v(xbench.xcore.xselect.bit2) v(xbench.xcore.xselect.bit3)
++ v(xbench.xcore.xselect.bit4) v(xbench.xcore.xselect.bit5) v(xbench.xcore.xselect.bit6) v(xbench.xcore.xselect.bit7)
 .endc
 .end
