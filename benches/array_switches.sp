@@ -102,12 +102,25 @@ XS2 vdd 0
 + s2selp4 s2selpb4 s2seln4 s2selnb4 s2selp5 s2selpb5 s2seln5 s2selnb5 s2selp6 s2selpb6 s2seln6 s2selnb6 s2selp7 s2selpb7 s2seln7 s2selnb7
 + s1l s1h vrefp vrefn vcmi sk1 sk2 dac_array
 
+* single kit switches of the array's sizes, on at their nodes' voltages, for on-resistance
+* The drawn array is extracted flat with renumbered devices, so its own switches cannot be probed by name.
+VGON gon 0 {vdd}
+VGOFF goff 0 0
+VNTOP ntop 0 0.4
+XMRTOP ntop gon ntop 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+VNREFP nrefp 0 1.35
+XMRREFP nrefp goff nrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VNREFN nrefn 0 0.45
+XMRREFN nrefn gon nrefn 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+VNSUM nsum 0 0.71
+XMRSUM nsum gon nsum 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 .tran 0.1n {5*tclk}
 .save v(ph1) v(ph1e) v(ph1d) v(ph2) v(ph2e) v(ph2d) i(va1) i(va2) i(va3) i(va4) i(va5)
 + v(xarr.top_p0) v(xarr.top_n0) v(xarr.top_p1) v(xarr.top_n1) v(xarr.top_p2) v(xarr.top_n2)
 + v(xarr.top_p3) v(xarr.top_n3) v(xarr.top_p4) v(xarr.top_n4) v(xarr.top_p5) v(xarr.top_n5)
 + v(xarr.top_p6) v(xarr.top_n6) v(xarr.top_p7) v(xarr.top_n7)
-+ i(vcu) i(vsk1) i(vsk3) v(xsel.bit0) v(xsel.bit1) v(xs1.top_p0) v(xs1.bot_p0) v(xs1.bot_n0) v(xs2.top_p0)
++ i(vcu) i(vsk1) i(vsk3) v(xsel.bit0) v(xsel.bit1)
 
 .control
 * summing-node capacitance of the array in each phase, less the eight unit capacitors in phase 2
@@ -124,16 +137,10 @@ print cunit_ff cpar_sum_ph1_ff cpar_sum_ph2_ff
 
 * switch on-resistance at each node's voltage, 1/gds with the switch on and no drain-source voltage
 op
-let ron_top_ohm = 1/@m.xs1.xmt0pc.msky130_fd_pr__nfet_01v8[gds]
-let ron_refp_ohm = 1/@m.xs1.xmr0pp.msky130_fd_pr__pfet_01v8[gds]
-let ron_refn_ohm = 1/@m.xs1.xmr0nn.msky130_fd_pr__nfet_01v8[gds]
-let ron_sum_ohm = 1/@m.xs2.xmt0ps.msky130_fd_pr__nfet_01v8[gds]
-let nodes = vector(4)
-let nodes[0] = v(xs1.top_p0)
-let nodes[1] = v(xs1.bot_p0)
-let nodes[2] = v(xs1.bot_n0)
-let nodes[3] = v(xs2.top_p0)
-echo node voltages of the tested switches, top, plate P, plate N, phase 2 top: $&nodes
+let ron_top_ohm = 1/@m.xmrtop.msky130_fd_pr__nfet_01v8[gds]
+let ron_refp_ohm = 1/@m.xmrrefp.msky130_fd_pr__pfet_01v8[gds]
+let ron_refn_ohm = 1/@m.xmrrefn.msky130_fd_pr__nfet_01v8[gds]
+let ron_sum_ohm = 1/@m.xmrsum.msky130_fd_pr__nfet_01v8[gds]
 
 let cu = 1e-15*ac1.cunit_ff
 let ron_ref = ron_refp_ohm
