@@ -37,10 +37,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(VVP) $(LAYOUT)
-	@for config in $(CONFIGS); do \
-	    echo "make: signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "make: signoff run $$config, log in build/logs/$$name.log"; \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "make: signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "make: open rows in signoff/pending"

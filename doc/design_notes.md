@@ -37,6 +37,20 @@ and corner that showed them.
   about 90% of its iterations. Tolerances, `gmin`, `gshunt`, `cshunt`, `itl4`, Gear and a 1 ns step limit made no
   useful difference. The clock generator is unchanged for now, and the tone and startup benches at ff_cold run
   into their time-outs.
+- Under the real gate loads of the core (`clock_phases` now carries the latch, decode, top-plate, Cd and CMFB
+  switch gates as kit devices and 60 fF of wire a net), the old generator's NOR stack nodes went to -4.1 V at
+  ff_cold, because the switching long PMOS devices dumped their channel charge on them. The generator now takes
+  its gaps from res_high_po and MIM delays with minimum-length switching devices: non-overlap 2.51 to 5.17 ns,
+  leads and lags at least 1.22 ns and PH2 at least 156.6 ns wide over the four corners, inner nodes within 89 mV
+  of the rails. Moving the skew resistor to the drain side of XMSKP first narrowed PH2 at ss_cold to 154.9 ns, and
+  a 100 um resistor restored 156.6 ns.
+- The new generator did not change the cost at ff_cold: a 10-cycle `cost_probe` needs 60,798 Newton iterations
+  there against 11,339 at tt (55,745 and 11,525 before). Six recorded attempts (narrower phase drivers, minimum
+  bootstrap inverters, slower falling edges, a different VCMFB start) moved it by at most 10%. On 4-cycle copies at
+  ff_cold the cost follows temperature (4,745 iterations at 27 C against 25,813 at -40 C), about 40% of it sits in
+  the bootstrapped switches and 15% in the bench buffers, and two kit inverters with an unloaded output alone need
+  5,732 iterations at -40 C against 2,217 at 27 C. Fast edges on lightly loaded nodes cost the kit's MOS model many
+  Newton steps at -40 C, spread over the whole core. The tone at ff_cold still exceeds its time-out.
 
 ## Feedback network, bootstrapped switch and CMFB
 
@@ -45,7 +59,16 @@ and corner that showed them.
   ratio holds within 0.25% at every corner (`feedback_transfer`).
 - At ff_cold the inner node K of the bootstrapped switches follows the boosted gate to 3.3 V in the phase-1 Cd
   switches (2.7 V in the others), so XMD sees up to 3.3 V across drain and gate (probe of 6 cycles, all nodes
-  saved). XMK keeps K low only while the gate is discharged. This is not fixed yet.
+  saved). XMK keeps K low only while the gate is discharged. XMH, a PMOS gated by CLKB, now holds K at VDD while
+  the gate is boosted, and XMD sees at most 2.08 V at ff_cold (K kicked 0.1 V above VDD). XMD at 0.5 um would
+  have lowered XMK's stress, but drew seven times the charge from IN at turn-off (-67.5 against -9.1 fC), so it
+  stays 2 um.
+- `device_stress` (the largest gate-source, gate-drain or drain-source voltage of any MOS in the core) first read
+  2.45 V at ff_cold, in the decode stacks of the plate-select logic: a stack node dipped to -0.47 V when a bit fell
+  while the phase device above it was off. The phase devices now sit at the rail, and the figure fell to 2.31 V at
+  ff_cold, now in the hold stage of the new bit latch and still in the decode stacks, where falling gates couple
+  floating stack nodes about 0.33 V below ground for well under a nanosecond. The bootstrapped Cd switches' gate
+  to drain voltage also exceeds the supply at turn-on while OUT is well below IN. The row is open.
 
 ## Benches and measurements
 
@@ -141,3 +164,18 @@ and corner that showed them.
 - `startup` at tt and ss_hot gave no value in the signoff run of 2026-12-25, because ngspice's `d_cosim` printed
   two "time reversal in Icarus Shim VPI" errors in each run. The analog solver had stepped back after Icarus had
   advanced. The runs of the first cut, with a trtol of 1, printed none. This is open.
+
+## Drawn array
+
+- The first lower-half units were placed unturned while their wiring was turned, so each N unit's top-plate stub
+  landed on its bottom-plate strip and LVS found top_n merged with bot_n. The lower half is now placed turned 180
+  degrees with its wiring.
+- Magic's DRC found 279 capm.8 and via2.4 errors, because the via2 of the dummies' VSS ties sat under the MIM. The
+  via2 now sits on the bottom-plate strip beside the capacitor.
+- LVS refused the schematic while the drawn leaf still carried its ideal estimated wire capacitors. They are gone
+  from dac_array, whose parasitics now come from extraction.
+- Extraction finds about 11.6 fF between each unit's own top and bottom plates, 4.6% of a unit, equal in every
+  unit to within 0.8 fF an element. The element charge in `array_charge` is 2.7% above the schematic's, which moves
+  the full scale and not the match (element_match 0.075% to 0.089% over the four corners).
+- `array_switches` read its switch on-resistance from the array's own devices, which extraction renumbers. It now
+  reads kit switches of the array's sizes at the same node voltages, beside the extracted array.
