@@ -36,8 +36,10 @@ ROP outps outp 50
 VON outns 0 PWL(0 0.9 {tstep} 0.9 {tstep+5n} 1.0)
 RON outns outn 50
 
-* OTA sink gates, estimated
-CG vcmfb 0 100f
+* next stage: the OTA's two common-mode sinks as drawn, drains at the folding-node voltage
+Vfold fold 0 0.27
+XMSCP fold vcmfb vss vss sky130_fd_pr__nfet_01v8 w=182 l=4 nf=52 ad=27.405 as=27.405 pd=204.66 ps=204.66
+XMSCN fold vcmfb vss vss sky130_fd_pr__nfet_01v8 w=182 l=4 nf=52 ad=27.405 as=27.405 pd=204.66 ps=204.66
 
 XDUT vdd vss ph1 ph2 outp outn vcm vbcm vcmfb cmfb
 
@@ -48,6 +50,7 @@ echo "running 40 cycles at 0.9 V and 40 after the step"
 tran 0.2n 26.2u
 let period = 325.52e-9
 let t0 = 100e-9
+let tstep = t0 + 40*period + 80e-9
 
 * sample VCMFB late in phase 1 of each cycle
 let ta = t0 + 39*period + 150e-9
@@ -73,7 +76,22 @@ while k < 80
   end
   let k = k + 1
 end
-print vcmfb_settled_v cmfb_gain cycles_to_settle
+
+* common-mode excursion of VCMFB: ripple over the last settled cycle and peak deviation after the step
+let ta = t0 + 38*period
+let tb = t0 + 39*period
+meas tran vmax_before max v(vcmfb) from=$&ta to=$&tb
+meas tran vmin_before min v(vcmfb) from=$&ta to=$&tb
+let ta = tstep
+let tb = t0 + 80*period
+meas tran vmax_after max v(vcmfb) from=$&ta to=$&tb
+meas tran vmin_after min v(vcmfb) from=$&ta to=$&tb
+let vcmfb_ripple_mv = (vmax_before - vmin_before) * 1000
+let vcmfb_excursion_mv = abs(vmax_after - vafter) * 1000
+if abs(vmin_after - vafter) * 1000 > vcmfb_excursion_mv
+  let vcmfb_excursion_mv = abs(vmin_after - vafter) * 1000
+end
+print vcmfb_settled_v cmfb_gain cycles_to_settle vcmfb_ripple_mv vcmfb_excursion_mv
 .endc
 
 .end

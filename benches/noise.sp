@@ -24,7 +24,7 @@ Cload_n1 OUTN1 LOAD1 5p
 Vload1 LOAD1 0 dc 0 ac 1
 Xpaths1 VDD OUTP1 OUTN1 xcore1.sump xcore1.sumn xcore1.vcmfb xcore1.vbcm VCM1 VCMI1
 + xcore1.xfeedback.xsap1.ct OUTP1 xcore1.xfeedback.xsan1.ct OUTN1
-+ xcore1.xcmfb.xsxp1.ct VCM1 xcore1.xcmfb.xsxn1.ct VCM1 held_dc_paths
++ xcore1.xcmfb.xsxp1.ct VCM1 xcore1.xcmfb.xsxn1.ct VCM1 0 0 held_dc_paths
 
 * phase 2 copy
 Xref2 VDD 0 VREFP2 VREFN2 VCM2 VCMI2 IBIAS2 bench_references
@@ -35,7 +35,7 @@ Cload_n2 OUTN2 LOAD2 5p
 Vload2 LOAD2 0 dc 0 ac 1
 Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VCMI2
 + xcore2.xfeedback.xsap2.ct VCM2 xcore2.xfeedback.xsan2.ct VCM2
-+ xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 held_dc_paths
++ xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 0 0 held_dc_paths
 
 * absolute temperature for kT
 Btemp TEMPK 0 V = temper + 273.15

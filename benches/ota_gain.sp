@@ -21,11 +21,12 @@ Xbias vddb vss ibias vbp vbpc vbn vbnc vbcm bias_distribution
 
 * open-loop copy held at the output target by a DC servo
 * The inductors close the servo loops at DC and open them for .ac.
+* Servo gains stay at 0.02, because a DC loop gain above 1e4 with the boosted OTA defeats gmin stepping.
 Xota vdda vss inp inn outp outn vbp vbpc vbn vbnc vcmfb ota
 Clp outp 0 {cload}
 Cln outn 0 {cload}
 Vtgt tgt 0 {vtgt}
-Esrv srv 0 vol='0.2*(v(tgt) - (v(outp)-v(outn)))'
+Esrv srv 0 vol='0.02*(v(tgt) - (v(outp)-v(outn)))'
 Lsrv srv vid {lbig}
 Vac acin 0 dc 0 ac 1
 Cac acin vid 1m
@@ -46,7 +47,7 @@ Cl1p b1p 0 {cload}
 Cl1n b1n 0 {cload}
 Ci1p b1p s1n {cint}
 Ci1n b1n s1p {cint}
-Esrv1 srv1 0 vol='-0.2*(v(b1p)-v(b1n))'
+Esrv1 srv1 0 vol='-0.02*(v(b1p)-v(b1n))'
 Ed1p d1p 0 vol='vcmi + v(srv1)/2'
 Ed1n d1n 0 vol='vcmi - v(srv1)/2'
 Ld1p d1p s1p {lbig}
@@ -63,7 +64,7 @@ Cl2p b2p 0 {cload}
 Cl2n b2n 0 {cload}
 Ci2p b2p s2n {cint}
 Ci2n b2n s2p {cint}
-Esrv2 srv2 0 vol='-0.2*(v(b2p)-v(b2n))'
+Esrv2 srv2 0 vol='-0.02*(v(b2p)-v(b2n))'
 Ed2p d2p 0 vol='vcmi + v(srv2)/2'
 Ed2n d2n 0 vol='vcmi - v(srv2)/2'
 Ld2p d2p s2p {lbig}
@@ -72,18 +73,78 @@ Ecm2 vcmfb2 0 vol='v(vbcm) + (v(b2p)+v(b2n))/2 - vcm'
 Cp2p s2p 0 {cpar2}
 Cp2n s2n 0 {cpar2}
 
+* booster loops start near their operating points
+.nodeset v(xota.bap)=0.3 v(xota.bbp)=0.3 v(xota.ban)=0.3 v(xota.bbn)=0.3 v(xota.qap)=1.4 v(xota.qbp)=1.4 v(xota.qan)=1.4 v(xota.qbn)=1.4
+.nodeset v(xota.foldp)=0.3 v(xota.foldn)=0.3 v(xota.gbp)=1 v(xota.gbn)=1 v(xota.bmp)=0.9 v(xota.bmn)=0.9
+.nodeset v(xota1.foldp)=0.3 v(xota1.foldn)=0.3 v(xota1.gbp)=1 v(xota1.gbn)=1 v(xota1.bmp)=0.9 v(xota1.bmn)=0.9
+.nodeset v(xota2.foldp)=0.3 v(xota2.foldn)=0.3 v(xota2.gbp)=1 v(xota2.gbn)=1 v(xota2.bmp)=0.9 v(xota2.bmn)=0.9
+.nodeset v(xota.gcp)=0.8 v(xota.gcn)=0.8 v(xota1.gcp)=0.8 v(xota1.gcn)=0.8 v(xota2.gcp)=0.8 v(xota2.gcn)=0.8
+.nodeset v(a1p)=0.9 v(a1n)=0.9 v(a2p)=0.9 v(a2n)=0.9
+
 .control
 set noaskquit
 
-* gain over output swing, differential targets in V
+* devices checked for headroom, their models and the output whose branch they sit in (1 OUTP, 2 OUTN, 3 both)
+* Word lists index from 1, vectors from 0.
+set devs = ( xmtail xminp xminn xmsbp xmscp xmsbn xmscn xmcnp xmcnn xmrt xmrc xmcpp xmcpn xmtopp xmtopn )
+set mods = ( pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 )
+set sides = ( 3 2 1 1 1 2 2 1 2 3 3 1 2 1 2 )
+set devs = ( $devs xmbtp xmb1p xmb2p xmbsap xmbsbp xmbcap xmbcbp xmbmap xmbmbp )
+set mods = ( $mods pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt pfet_01v8_lvt )
+set sides = ( $sides 1 1 1 1 1 1 1 1 1 )
+set devs = ( $devs xmbtn xmb1n xmb2n xmbsan xmbsbn xmbcan xmbcbn xmbman xmbmbn )
+set mods = ( $mods pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8_lvt pfet_01v8_lvt )
+set sides = ( $sides 2 2 2 2 2 2 2 2 2 )
+set devs = ( $devs xmqrt xmqrc xmqtp xmq1p xmq2p xmqsap xmqsbp xmqcap xmqcbp xmqmap xmqmbp )
+set mods = ( $mods pfet_01v8 pfet_01v8 nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8_lvt nfet_01v8_lvt )
+set sides = ( $sides 3 3 1 1 1 1 1 1 1 1 1 )
+set devs = ( $devs xmqtn xmq1n xmq2n xmqsan xmqsbn xmqcan xmqcbn xmqman xmqmbn )
+set mods = ( $mods nfet_01v8 nfet_01v8_lvt nfet_01v8_lvt pfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8 nfet_01v8_lvt nfet_01v8_lvt )
+set sides = ( $sides 2 2 2 2 2 2 2 2 2 )
+let ndev = 0
+foreach d $devs
+  let ndev = ndev + 1
+end
+let dev_margin = vector(ndev) * 0 + 10
+
+* gain and headroom over the output swing, differential targets in V
 set glist = ( )
+set nops = 0
 foreach side 1 -1
   alter vtgt dc = 0
   op
   foreach vmag 0 0.16 0.32 0.48 0.64 0.8
     if $vmag > 0 | $side > 0
-      let vset = $side * $vmag
-      alter vtgt dc = vset
+      * retry a failed operating point with the target nudged by up to 1 mV
+      set opok = 0
+      foreach nudge 0 0.0005 -0.0005 0.001
+        if $opok = 0
+          destroy all
+          let vset = $side * $vmag + $nudge
+          alter vtgt dc = vset
+          op
+          let opdone = v(outp) * 0 + 1
+          if opdone > 0
+            set opok = 1
+          end
+        end
+      end
+      let vdiff = v(outp) - v(outn) - $side * $vmag
+      if abs(vdiff) < 0.02
+        let n = $nops + 1
+        set nops = $&n
+      end
+      let k = 0
+      foreach d $devs
+        let kl = k + 1
+        set mod = $mods[$&kl]
+        let m = abs(@m.xota.{$d}.msky130_fd_pr__{$mod}[vds]) - abs(@m.xota.{$d}.msky130_fd_pr__{$mod}[vdsat])
+        if m < dev_margin[k]
+          let dev_margin[k] = m
+        end
+        let k = k + 1
+      end
+      echo outputs $&v(outp) $&v(outn) fold $&v(xota.foldp) $&v(xota.foldn) ref $&v(xota.foldref) gates $&v(xota.gbp) $&v(xota.gbn) $&v(xota.gcp) $&v(xota.gcn) top $&v(xota.topp) $&v(xota.topref)
       destroy all
       ac lin 1 1 1
       let gcur = mag((v(outp) - v(outn)) / v(vid))
@@ -93,105 +154,37 @@ foreach side 1 -1
   end
 end
 
-* headroom at the common mode and at 1.3 V / 0.5 V
+* least margin of each device over the swing, and the worst on each output
 set mmin = 10
 set worst = none
-set nops = 0
-foreach vset 0 0.8 -0.8
-  alter vtgt dc = $vset
-  destroy all
-  op
-  echo outputs at $&v(outp) and $&v(outn)
-  let vdiff = v(outp) - v(outn)
-  if abs(vdiff - $vset) < 0.02
-    let n = $nops + 1
-    set nops = $&n
-  end
-  let m = abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+set mminp = 10
+set worstp = none
+set mminn = 10
+set worstn = none
+let k = 0
+foreach d $devs
+  let m = dev_margin[k]
+  let mmv = m * 1000
+  echo margin $d $&mmv mV
+  let kl = k + 1
+  set side = $sides[$&kl]
   if m < $mmin
     set mmin = $&m
-    set worst = xmtail_at_$vset
+    set worst = $d
   end
-  let m = abs(@m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xminp_at_$vset
+  if $side = 1 | $side = 3
+    if m < $mminp
+      set mminp = $&m
+      set worstp = $d
+    end
   end
-  let m = abs(@m.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xminn_at_$vset
+  if $side = 2 | $side = 3
+    if m < $mminn
+      set mminn = $&m
+      set worstn = $d
+    end
   end
-  let m = abs(@m.xota.xmsbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmsbp.msky130_fd_pr__nfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmsbp_at_$vset
-  end
-  let m = abs(@m.xota.xmscp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmscp.msky130_fd_pr__nfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmscp_at_$vset
-  end
-  let m = abs(@m.xota.xmsbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmsbn.msky130_fd_pr__nfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmsbn_at_$vset
-  end
-  let m = abs(@m.xota.xmscn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmscn.msky130_fd_pr__nfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmscn_at_$vset
-  end
-  let m = abs(@m.xota.xmcnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmcnp.msky130_fd_pr__nfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmcnp_at_$vset
-  end
-  let m = abs(@m.xota.xmcnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmcnn.msky130_fd_pr__nfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmcnn_at_$vset
-  end
-  let m = abs(@m.xota.xmcpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmcpp.msky130_fd_pr__pfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmcpp_at_$vset
-  end
-  let m = abs(@m.xota.xmcpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmcpn.msky130_fd_pr__pfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmcpn_at_$vset
-  end
-  let m = abs(@m.xota.xmtopp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmtopp.msky130_fd_pr__pfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmtopp_at_$vset
-  end
-  let m = abs(@m.xota.xmtopn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmtopn.msky130_fd_pr__pfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmtopn_at_$vset
-  end
-  let m = abs(@m.xota.xmbsp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xmbsp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmbsp_at_$vset
-  end
-  let m = abs(@m.xota.xmbsn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xmbsn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmbsn_at_$vset
-  end
-  let m = abs(@m.xota.xmblp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmblp.msky130_fd_pr__pfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmblp_at_$vset
-  end
-  let m = abs(@m.xota.xmbln.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmbln.msky130_fd_pr__pfet_01v8[vdsat])
-  if m < $mmin
-    set mmin = $&m
-    set worst = xmbln_at_$vset
-  end
+  let k = k + 1
 end
 
 * operating point at the common mode
@@ -263,8 +256,8 @@ if $ugf0 < 0 | ugf1 < 0 | ugf2 < 0 | ph1 < -900 | ph2 < -900
   echo ERROR loop-gain measure found no crossing
   let ok = 0
 end
-if $mmin > 9 | $nops <> 3
-  echo ERROR no headroom figure
+if $mmin > 9 | $nops <> 11
+  echo ERROR no headroom figure: $nops of 11 points held, least margin $mmin
   let ok = 0
 end
 let a0 = $glist[0]
@@ -307,7 +300,9 @@ if ok > 0
   let ugf_p2_mhz = ugf2 / 1e6
   let ugf_mhz = $ugf0 / 1e6
   let vds_margin_min_mv = $mmin * 1000
-  echo worst headroom: $worst
+  let vds_margin_outp_mv = $mminp * 1000
+  let vds_margin_outn_mv = $mminn * 1000
+  echo worst headroom: $worst, OUTP side $worstp, OUTN side $worstn
   print dc_gain_db
   print gain_db_at_pm320
   print inv_gain_change
@@ -319,6 +314,8 @@ if ok > 0
   print pm_p1_deg
   print pm_p2_deg
   print vds_margin_min_mv
+  print vds_margin_outp_mv
+  print vds_margin_outn_mv
   echo supply_ua = $supply_ua
   echo bias_ua = $bias_ua
   echo vbcm_error_mv = $vbcm_error_mv

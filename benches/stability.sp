@@ -1,8 +1,12 @@
-* lightstepdac loop stability: differential and common-mode loops held in each phase
+* lightstepdac loop stability: main and booster loops held in each phase
 
 .include circuits/dac_core.spice
 .include benches/common/fixtures.spice
 .include benches/common/loop_fixtures.spice
+
+* held output difference and summing-node common-mode offset, set per operating point
+Vodset VOD 0 0
+Vsumset VSUM 0 0
 
 * supplies and held clocks: copy 1 in phase 1 (CLK high), copy 2 in phase 2 (CLK low)
 VDD VDD 0 {vdd}
@@ -15,225 +19,244 @@ Rclk2 CLK_SOURCE2 CLK2 50
 * phase 1 copy
 Xref1 VDD 0 VREFP1 VREFN1 VCM1 VCMI1 IBIAS1 bench_references
 Xel1 VBENCH 0 E10 E11 E12 E13 E14 E15 E16 E17 held_elements
-Xcore1 VDD 0 CLK1 IBIAS1 VREFP1 VREFN1 VCM1 VCMI1 E10 E11 E12 E13 E14 E15 E16 E17 OUTP1 OUTN1 CLKD1
-+ OTAP1 OTAN1 dac_core_probed
+Xcore1 VDD 0 CLK1 IBIAS1 VREFP1 VREFN1 VCM1 VCMI1 E10 E11 E12 E13 E14 E15 E16 E17 OUTP1 OUTN1 CLKD1 dac_core
 Cload_p1 OUTP1 0 5p
 Cload_n1 OUTN1 0 5p
 Xpaths1 VDD OUTP1 OUTN1 xcore1.sump xcore1.sumn xcore1.vcmfb xcore1.vbcm VCM1 VCMI1
 + xcore1.xfeedback.xsap1.ct OUTP1 xcore1.xfeedback.xsan1.ct OUTN1
-+ xcore1.xcmfb.xsxp1.ct VCM1 xcore1.xcmfb.xsxn1.ct VCM1 held_dc_paths
++ xcore1.xcmfb.xsxp1.ct VCM1 xcore1.xcmfb.xsxn1.ct VCM1 VOD VSUM held_dc_paths
 
 * phase 2 copy
 Xref2 VDD 0 VREFP2 VREFN2 VCM2 VCMI2 IBIAS2 bench_references
 Xel2 VBENCH 0 E20 E21 E22 E23 E24 E25 E26 E27 held_elements
-Xcore2 VDD 0 CLK2 IBIAS2 VREFP2 VREFN2 VCM2 VCMI2 E20 E21 E22 E23 E24 E25 E26 E27 OUTP2 OUTN2 CLKD2
-+ OTAP2 OTAN2 dac_core_probed
+Xcore2 VDD 0 CLK2 IBIAS2 VREFP2 VREFN2 VCM2 VCMI2 E20 E21 E22 E23 E24 E25 E26 E27 OUTP2 OUTN2 CLKD2 dac_core
 Cload_p2 OUTP2 0 5p
 Cload_n2 OUTN2 0 5p
 Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VCMI2
 + xcore2.xfeedback.xsap2.ct VCM2 xcore2.xfeedback.xsan2.ct VCM2
-+ xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 held_dc_paths
++ xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 VOD VSUM held_dc_paths
 
-* loop probes in series with each OTA output (Tian's method)
-* V(OUTx) - V(OTAx) is the injected voltage; the current source injects into the network side.
-Vprobe_p1 OUTP1 OTAP1 dc 0 ac 0
+* current injection beside each break source of dac_core and of the OTA's boosters (Tian's method)
+* Each source pushes current into the node on the load side of its break.
 Iprobe_p1 0 OUTP1 dc 0 ac 0
-Vprobe_n1 OUTN1 OTAN1 dc 0 ac 0
 Iprobe_n1 0 OUTN1 dc 0 ac 0
-Vprobe_p2 OUTP2 OTAP2 dc 0 ac 0
 Iprobe_p2 0 OUTP2 dc 0 ac 0
-Vprobe_n2 OUTN2 OTAN2 dc 0 ac 0
 Iprobe_n2 0 OUTN2 dc 0 ac 0
+Ibn_p1 0 xcore1.xota.gbp dc 0 ac 0
+Ibn_n1 0 xcore1.xota.gbn dc 0 ac 0
+Ibn_p2 0 xcore2.xota.gbp dc 0 ac 0
+Ibn_n2 0 xcore2.xota.gbn dc 0 ac 0
+Ibp_p1 0 xcore1.xota.gcp dc 0 ac 0
+Ibp_n1 0 xcore1.xota.gcn dc 0 ac 0
+Ibp_p2 0 xcore2.xota.gcp dc 0 ac 0
+Ibp_n2 0 xcore2.xota.gcn dc 0 ac 0
 
 * latched bits of the phase 2 copy, which holds them without an input
 .nodeset v(xcore2.xarray.bit0)={vdd} v(xcore2.xarray.bit1)={vdd} v(xcore2.xarray.bit2)={vdd} v(xcore2.xarray.bit3)={vdd}
 .nodeset v(xcore2.xarray.bit4)=0 v(xcore2.xarray.bit5)=0 v(xcore2.xarray.bit6)=0 v(xcore2.xarray.bit7)=0
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
+.nodeset v(xcore1.xota.gbp)=1 v(xcore1.xota.gbn)=1 v(xcore2.xota.gbp)=1 v(xcore2.xota.gbn)=1
+.nodeset v(xcore1.xota.gcp)=0.6 v(xcore1.xota.gcn)=0.6 v(xcore2.xota.gcp)=0.6 v(xcore2.xota.gcn)=0.6
 
 .control
 set noaskquit
 
-* operating point and its sanity
-op
-let vddv = v(vdd)
-let wrong = (v(xcore1.ph1) lt 0.9 * vddv) + (v(xcore1.ph2) gt 0.1 * vddv)
-let wrong = wrong + (v(xcore2.ph2) lt 0.9 * vddv) + (v(xcore2.ph1) gt 0.1 * vddv)
-let wrong = wrong + (abs(v(outp1) - 0.9) gt 0.05) + (abs(v(outn1) - 0.9) gt 0.05)
-let wrong = wrong + (abs(v(outp2) - 0.9) gt 0.05) + (abs(v(outn2) - 0.9) gt 0.05)
-let wrong = wrong + (abs(v(xcore1.sump) - 0.4) gt 0.02) + (abs(v(xcore1.sumn) - 0.4) gt 0.02)
-let wrong = wrong + (abs(v(xcore2.sump) - 0.4) gt 0.02) + (abs(v(xcore2.sumn) - 0.4) gt 0.02)
-echo op outputs $&v(outp1) $&v(outn1) / $&v(outp2) $&v(outn2)
-echo op summing nodes $&v(xcore1.sump) $&v(xcore1.sumn) / $&v(xcore2.sump) $&v(xcore2.sumn)
-echo op vcmfb $&v(xcore1.vcmfb) / $&v(xcore2.vcmfb), vbcm $&v(xcore1.vbcm) / $&v(xcore2.vbcm)
-echo op boosted gates $&v(xcore1.xfeedback.xsap1.g) $&v(xcore2.xcmfb.xsxp2.g)
-set opok = 0
-if wrong eq 0
-  set opok = 1
+* loops: main outputs, NMOS-cascode boosters, PMOS-cascode boosters
+set groups = ( main nbst pbst )
+set vsrc_p1 = ( v.xcore1.votap v.xcore1.xota.vbstp v.xcore1.xota.vbstqp )
+set vsrc_n1 = ( v.xcore1.votan v.xcore1.xota.vbstn v.xcore1.xota.vbstqn )
+set vsrc_p2 = ( v.xcore2.votap v.xcore2.xota.vbstp v.xcore2.xota.vbstqp )
+set vsrc_n2 = ( v.xcore2.votan v.xcore2.xota.vbstn v.xcore2.xota.vbstqn )
+set isrc_p1 = ( iprobe_p1 ibn_p1 ibp_p1 )
+set isrc_n1 = ( iprobe_n1 ibn_n1 ibp_n1 )
+set isrc_p2 = ( iprobe_p2 ibn_p2 ibp_p2 )
+set isrc_n2 = ( iprobe_n2 ibn_n2 ibp_n2 )
+set node_p1 = ( outp1 xcore1.xota.gbp xcore1.xota.gcp )
+set node_n1 = ( outn1 xcore1.xota.gbn xcore1.xota.gcn )
+set node_p2 = ( outp2 xcore2.xota.gbp xcore2.xota.gcp )
+set node_n2 = ( outn2 xcore2.xota.gbn xcore2.xota.gcn )
+
+* operating points: common mode, outputs at +0.4 V and -0.4 V a side, and +0.4 V a side with the summing
+* nodes at the common mode of a full-scale phase-2 kick (one node 0.31 V up)
+set points = ( cm p400 n400 kick )
+set vods = ( 0 0.8 -0.8 0.8 )
+set vsums = ( 0 0 0 0.155 )
+
+set pm_diff_low = 1000
+set pm_cm_low = 1000
+set low_diff_loop = none
+set low_cm_loop = none
+set modes = ( diff cm )
+set failed = 0
+
+* Vectors live in the current plot, which every analysis replaces, so the counters are variables.
+foreach pt 1 2 3 4
+  set point = $points[$pt]
+  set vod = $vods[$pt]
+  set vsum = $vsums[$pt]
+  alter vodset dc = $vod
+  alter vsumset dc = $vsum
+  destroy all
+
+  * operating point and its sanity
+  op
+  let vddv = v(vdd)
+  let vhalf = $vod / 2
+  let wrong = (v(xcore1.ph1) lt 0.9 * vddv) + (v(xcore1.ph2) gt 0.1 * vddv)
+  let wrong = wrong + (v(xcore2.ph2) lt 0.9 * vddv) + (v(xcore2.ph1) gt 0.1 * vddv)
+  let wrong = wrong + (abs(v(outp1) - 0.9 - vhalf) gt 0.05) + (abs(v(outn1) - 0.9 + vhalf) gt 0.05)
+  let wrong = wrong + (abs(v(outp2) - 0.9 - vhalf) gt 0.05) + (abs(v(outn2) - 0.9 + vhalf) gt 0.05)
+  let vsumcm = 0.4 + $vsum
+  let wrong = wrong + (abs((v(xcore1.sump) + v(xcore1.sumn)) / 2 - vsumcm) gt 0.02)
+  let wrong = wrong + (abs((v(xcore2.sump) + v(xcore2.sumn)) / 2 - vsumcm) gt 0.02)
+  echo point $point: outputs $&v(outp1) $&v(outn1) / $&v(outp2) $&v(outn2)
+  echo point $point: summing nodes $&v(xcore1.sump) $&v(xcore1.sumn) / $&v(xcore2.sump) $&v(xcore2.sumn)
+  echo point $point: vcmfb $&v(xcore1.vcmfb) / $&v(xcore2.vcmfb), vbcm $&v(xcore1.vbcm) / $&v(xcore2.vbcm)
+  echo point $point: fold $&v(xcore1.xota.foldp) $&v(xcore1.xota.foldn), top $&v(xcore1.xota.topp) $&v(xcore1.xota.topn)
+  if wrong ne 0
+    echo error: operating point $point out of range
+    quit 1
+  end
+
+  foreach g 1 2 3
+    set group = $groups[$g]
+    set vp1 = $vsrc_p1[$g]
+    set vn1 = $vsrc_n1[$g]
+    set vp2 = $vsrc_p2[$g]
+    set vn2 = $vsrc_n2[$g]
+    set ip1 = $isrc_p1[$g]
+    set in1 = $isrc_n1[$g]
+    set ip2 = $isrc_p2[$g]
+    set in2 = $isrc_n2[$g]
+    set np1 = $node_p1[$g]
+    set nn1 = $node_n1[$g]
+    set np2 = $node_p2[$g]
+    set nn2 = $node_n2[$g]
+
+    * differential then common-mode injection, each by voltage and then by current
+    set acruns = ( )
+    foreach nphase 180 0
+      alter @{$vp1}[acmag] = 1
+      alter @{$vn1}[acmag] = 1
+      alter @{$vn1}[acphase] = $nphase
+      alter @{$vp2}[acmag] = 1
+      alter @{$vn2}[acmag] = 1
+      alter @{$vn2}[acphase] = $nphase
+      ac dec 20 1 1g
+      set acruns = ( $acruns $curplot )
+      alter @{$vp1}[acmag] = 0
+      alter @{$vn1}[acmag] = 0
+      alter @{$vp2}[acmag] = 0
+      alter @{$vn2}[acmag] = 0
+      alter @{$ip1}[acmag] = 1
+      alter @{$in1}[acmag] = 1
+      alter @{$in1}[acphase] = $nphase
+      alter @{$ip2}[acmag] = 1
+      alter @{$in2}[acmag] = 1
+      alter @{$in2}[acphase] = $nphase
+      ac dec 20 1 1g
+      set acruns = ( $acruns $curplot )
+      alter @{$ip1}[acmag] = 0
+      alter @{$in1}[acmag] = 0
+      alter @{$ip2}[acmag] = 0
+      alter @{$in2}[acmag] = 0
+    end
+    set pdv = $acruns[1]
+    set pdi = $acruns[2]
+    set pcv = $acruns[3]
+    set pci = $acruns[4]
+
+    * return ratio from the two injections: T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2))
+    * v and i are half-circuit values: half the difference of the sides, or their mean.
+    foreach md 1 2
+      set mode = $modes[$md]
+      foreach copy 1 2
+        if $copy = 1
+          set np = $np1
+          set nn = $nn1
+          set vp = $vp1
+          set vn = $vn1
+          set phase = ph1
+        else
+          set np = $np2
+          set nn = $nn2
+          set vp = $vp2
+          set vn = $vn2
+          set phase = ph2
+        end
+        if $md = 1
+          let v1 = ({$pdv}.v({$np}) - {$pdv}.v({$nn})) / 2
+          let i1 = ({$pdv}.i({$vp}) - {$pdv}.i({$vn})) / 2
+          let v2 = ({$pdi}.v({$np}) - {$pdi}.v({$nn})) / 2
+          let i2 = ({$pdi}.i({$vp}) - {$pdi}.i({$vn})) / 2
+        else
+          let v1 = ({$pcv}.v({$np}) + {$pcv}.v({$nn})) / 2
+          let i1 = ({$pcv}.i({$vp}) + {$pcv}.i({$vn})) / 2
+          let v2 = ({$pci}.v({$np}) + {$pci}.v({$nn})) / 2
+          let i2 = ({$pci}.i({$vp}) + {$pci}.i({$vn})) / 2
+        end
+        let t = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+        let tdb = db(t)
+        let tph = cph(t) * 180 / pi
+        set loop = {$group}_{$mode}_{$phase}_{$point}
+
+        * last 0 dB crossing and the phase there; a loop that never crosses fails
+        let fx = -1
+        meas ac fx when tdb=0 fall=last
+        if fx le 0
+          echo error: loop $loop never crosses 0 dB
+          set failed = 1
+        else
+          meas ac px find tph at=fx
+          while px gt 0
+            let px = px - 360
+          end
+          while px le -360
+            let px = px + 360
+          end
+          let pm = 180 + px
+          let fxm = fx / 1e6
+          let gdc = tdb[0]
+          echo loop $loop: pm $&pm deg at $&fxm MHz, $&gdc dB at 1 Hz
+          if $md = 1
+            if pm lt $pm_diff_low
+              set pm_diff_low = $&pm
+              set low_diff_loop = $loop
+            end
+          else
+            if pm lt $pm_cm_low
+              set pm_cm_low = $&pm
+              set low_cm_loop = $loop
+            end
+          end
+          if $g = 1
+            if $pt = 1
+              set ugf_{$mode}_{$phase}_mhz = $&fxm
+              set loop_gain_{$mode}_{$phase}_db = $&gdc
+            end
+          end
+        end
+      end
+    end
+  end
 end
-if $opok = 0
-  echo error: operating point out of range
+
+if $failed = 1
   quit 1
 end
 
-* differential injection: voltage, then current
-alter @vprobe_p1[acmag] = 1
-alter @vprobe_n1[acmag] = 1
-alter @vprobe_n1[acphase] = 180
-alter @vprobe_p2[acmag] = 1
-alter @vprobe_n2[acmag] = 1
-alter @vprobe_n2[acphase] = 180
-ac dec 20 1 1g
-alter @vprobe_p1[acmag] = 0
-alter @vprobe_n1[acmag] = 0
-alter @vprobe_p2[acmag] = 0
-alter @vprobe_n2[acmag] = 0
-alter @iprobe_p1[acmag] = 1
-alter @iprobe_n1[acmag] = 1
-alter @iprobe_n1[acphase] = 180
-alter @iprobe_p2[acmag] = 1
-alter @iprobe_n2[acmag] = 1
-alter @iprobe_n2[acphase] = 180
-ac dec 20 1 1g
-
-* common-mode injection: voltage, then current
-alter @iprobe_p1[acmag] = 0
-alter @iprobe_n1[acmag] = 0
-alter @iprobe_p2[acmag] = 0
-alter @iprobe_n2[acmag] = 0
-alter @vprobe_p1[acmag] = 1
-alter @vprobe_n1[acmag] = 1
-alter @vprobe_n1[acphase] = 0
-alter @vprobe_p2[acmag] = 1
-alter @vprobe_n2[acmag] = 1
-alter @vprobe_n2[acphase] = 0
-ac dec 20 1 1g
-alter @vprobe_p1[acmag] = 0
-alter @vprobe_n1[acmag] = 0
-alter @vprobe_p2[acmag] = 0
-alter @vprobe_n2[acmag] = 0
-alter @iprobe_p1[acmag] = 1
-alter @iprobe_n1[acmag] = 1
-alter @iprobe_n1[acphase] = 0
-alter @iprobe_p2[acmag] = 1
-alter @iprobe_n2[acmag] = 1
-alter @iprobe_n2[acphase] = 0
-ac dec 20 1 1g
-
-* return ratio from the two injections: T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2))
-* v and i are half-circuit values: half the difference of the sides, or their mean.
-let vd1 = (ac1.v(outp1) - ac1.v(outn1)) / 2
-let id1 = (ac1.i(vprobe_p1) - ac1.i(vprobe_n1)) / 2
-let vd2 = (ac2.v(outp1) - ac2.v(outn1)) / 2
-let id2 = (ac2.i(vprobe_p1) - ac2.i(vprobe_n1)) / 2
-let t_diff_ph1 = -1 / (1 - 1 / (2 * (id1 * vd2 - vd1 * id2) + vd1 + id2))
-let vd1 = (ac1.v(outp2) - ac1.v(outn2)) / 2
-let id1 = (ac1.i(vprobe_p2) - ac1.i(vprobe_n2)) / 2
-let vd2 = (ac2.v(outp2) - ac2.v(outn2)) / 2
-let id2 = (ac2.i(vprobe_p2) - ac2.i(vprobe_n2)) / 2
-let t_diff_ph2 = -1 / (1 - 1 / (2 * (id1 * vd2 - vd1 * id2) + vd1 + id2))
-let vc1 = (ac3.v(outp1) + ac3.v(outn1)) / 2
-let ic1 = (ac3.i(vprobe_p1) + ac3.i(vprobe_n1)) / 2
-let vc2 = (ac4.v(outp1) + ac4.v(outn1)) / 2
-let ic2 = (ac4.i(vprobe_p1) + ac4.i(vprobe_n1)) / 2
-let t_cm_ph1 = -1 / (1 - 1 / (2 * (ic1 * vc2 - vc1 * ic2) + vc1 + ic2))
-let vc1 = (ac3.v(outp2) + ac3.v(outn2)) / 2
-let ic1 = (ac3.i(vprobe_p2) + ac3.i(vprobe_n2)) / 2
-let vc2 = (ac4.v(outp2) + ac4.v(outn2)) / 2
-let ic2 = (ac4.i(vprobe_p2) + ac4.i(vprobe_n2)) / 2
-let t_cm_ph2 = -1 / (1 - 1 / (2 * (ic1 * vc2 - vc1 * ic2) + vc1 + ic2))
-
-* gain and unwrapped phase of each loop
-let tdb_diff_ph1 = db(t_diff_ph1)
-let tph_diff_ph1 = 180 / pi * cph(t_diff_ph1)
-let tdb_diff_ph2 = db(t_diff_ph2)
-let tph_diff_ph2 = 180 / pi * cph(t_diff_ph2)
-let tdb_cm_ph1 = db(t_cm_ph1)
-let tph_cm_ph1 = 180 / pi * cph(t_cm_ph1)
-let tdb_cm_ph2 = db(t_cm_ph2)
-let tph_cm_ph2 = 180 / pi * cph(t_cm_ph2)
-wrdata loops.txt tdb_diff_ph1 tph_diff_ph1 tdb_diff_ph2 tph_diff_ph2 tdb_cm_ph1 tph_cm_ph1 tdb_cm_ph2 tph_cm_ph2
-
-* last 0 dB crossing of each loop; a loop that never crosses keeps -1 and fails
-let fx_diff_ph1 = -1
-let fx_diff_ph2 = -1
-let fx_cm_ph1 = -1
-let fx_cm_ph2 = -1
-meas ac fx_diff_ph1 when tdb_diff_ph1=0 fall=last
-meas ac fx_diff_ph2 when tdb_diff_ph2=0 fall=last
-meas ac fx_cm_ph1 when tdb_cm_ph1=0 fall=last
-meas ac fx_cm_ph2 when tdb_cm_ph2=0 fall=last
-set crossed = 1
-if fx_diff_ph1 le 0
-  echo error: differential loop in phase 1 never crosses 0 dB
-  set crossed = 0
-end
-if fx_diff_ph2 le 0
-  echo error: differential loop in phase 2 never crosses 0 dB
-  set crossed = 0
-end
-if fx_cm_ph1 le 0
-  echo error: common-mode loop in phase 1 never crosses 0 dB
-  set crossed = 0
-end
-if fx_cm_ph2 le 0
-  echo error: common-mode loop in phase 2 never crosses 0 dB
-  set crossed = 0
-end
-if $crossed = 0
-  quit 1
-end
-
-* phase at each crossing
-meas ac px_diff_ph1 find tph_diff_ph1 at=fx_diff_ph1
-meas ac px_diff_ph2 find tph_diff_ph2 at=fx_diff_ph2
-meas ac px_cm_ph1 find tph_cm_ph1 at=fx_cm_ph1
-meas ac px_cm_ph2 find tph_cm_ph2 at=fx_cm_ph2
-let pm_diff_ph1 = 180 + px_diff_ph1
-let pm_diff_ph2 = 180 + px_diff_ph2
-let pm_cm_ph1 = 180 + px_cm_ph1
-let pm_cm_ph2 = 180 + px_cm_ph2
-
-* worse phase of each loop
-let pm_diff = pm_diff_ph1
-let ugf_diff = fx_diff_ph1 / 1e6
-if pm_diff_ph2 lt pm_diff_ph1
-  let pm_diff = pm_diff_ph2
-  let ugf_diff = fx_diff_ph2 / 1e6
-end
-let pm_cm = pm_cm_ph1
-let ugf_cm = fx_cm_ph1 / 1e6
-if pm_cm_ph2 lt pm_cm_ph1
-  let pm_cm = pm_cm_ph2
-  let ugf_cm = fx_cm_ph2 / 1e6
-end
-
-* loop gain at the bottom of the sweep (1 Hz), lower phase
-let gain_diff = tdb_diff_ph1[0]
-if tdb_diff_ph2[0] lt gain_diff
-  let gain_diff = tdb_diff_ph2[0]
-end
-let gain_cm = tdb_cm_ph1[0]
-if tdb_cm_ph2[0] lt gain_cm
-  let gain_cm = tdb_cm_ph2[0]
-end
-
-let ugf_diff_ph1 = fx_diff_ph1 / 1e6
-let ugf_diff_ph2 = fx_diff_ph2 / 1e6
-let ugf_cm_ph1 = fx_cm_ph1 / 1e6
-let ugf_cm_ph2 = fx_cm_ph2 / 1e6
-echo pm_diff_ph1_deg = $&pm_diff_ph1
-echo pm_diff_ph2_deg = $&pm_diff_ph2
-echo pm_cm_ph1_deg = $&pm_cm_ph1
-echo pm_cm_ph2_deg = $&pm_cm_ph2
-echo ugf_diff_ph1_mhz = $&ugf_diff_ph1
-echo ugf_diff_ph2_mhz = $&ugf_diff_ph2
-echo ugf_cm_ph1_mhz = $&ugf_cm_ph1
-echo ugf_cm_ph2_mhz = $&ugf_cm_ph2
-echo loop_gain_diff_db = $&gain_diff
-echo loop_gain_cm_db = $&gain_cm
-echo ugf_diff_mhz = $&ugf_diff
-echo ugf_cm_mhz = $&ugf_cm
-echo pm_diff_deg = $&pm_diff
-echo pm_cm_deg = $&pm_cm
+* figures: the lowest margin of every loop and operating point, the common-mode point's crossovers
+echo lowest differential-mode margin in $low_diff_loop
+echo lowest common-mode margin in $low_cm_loop
+echo ugf_diff_ph1_mhz = $ugf_diff_ph1_mhz
+echo ugf_diff_ph2_mhz = $ugf_diff_ph2_mhz
+echo ugf_cm_ph1_mhz = $ugf_cm_ph1_mhz
+echo ugf_cm_ph2_mhz = $ugf_cm_ph2_mhz
+echo loop_gain_diff_ph1_db = $loop_gain_diff_ph1_db
+echo loop_gain_diff_ph2_db = $loop_gain_diff_ph2_db
+echo loop_gain_cm_ph1_db = $loop_gain_cm_ph1_db
+echo loop_gain_cm_ph2_db = $loop_gain_cm_ph2_db
+echo pm_diff_deg = $pm_diff_low
+echo pm_cm_deg = $pm_cm_low
 .endc
 .end

@@ -16,8 +16,8 @@ XMPCI VBP VBNC NPI VSS sky130_fd_pr__nfet_01v8 w=18 l=1.5 nf=2 ad=5.22 as=5.22 p
 XMPSI NPI IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ sink replica, 10 uA
 
 * VBPC
-XMBPCC VBPC VBPC NBPC VDD sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 $ cascode replica, 5 uA
-XMBPCS NBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode, sets the top source vds
+XMBPCC VBPC VBPC NBPC VDD sky130_fd_pr__pfet_01v8 w=46 l=1 nf=2 ad=6.67 as=6.67 pd=47.16 ps=47.16 $ cascode replica at the OTA cascode density, 5 uA
+XMBPCS NBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ triode, sets the top source vds
 XMBPCI VBPC VBNC NBPCI VSS sky130_fd_pr__nfet_01v8 w=9 l=1.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode replica, 5 uA
 XMBPCIS NBPCI IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16 $ sink replica, 5 uA
 

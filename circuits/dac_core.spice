@@ -16,7 +16,10 @@ Xarray VDD VSS ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7 PH1 PH1E PH1D PH2
 + VREFP VREFN VCMI SUMP SUMN dac_array
 
 * lossy integrator
-Xota VDD VSS SUMP SUMN OUTP OUTN VBP VBPC VBN VBNC VCMFB ota
+Xota VDD VSS SUMP SUMN OTAP OTAN VBP VBPC VBN VBNC VCMFB ota
+* The stability bench injects at these sources. They carry nothing in operation.
+Votap OUTP OTAP dc 0 ac 0
+Votan OUTN OTAN dc 0 ac 0
 Xfeedback VDD VSS PH1E PH1D PH2E PH2D SUMP SUMN OUTP OUTN VCM VCMI lossy_feedback
 Xcmfb VDD VSS PH1 PH2 OUTP OUTN VCM VBCM VCMFB cmfb
 

@@ -16,19 +16,70 @@ XMSBN FOLDN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=182 l=4 nf=52 ad=27.405 as=27.
 XMSCN FOLDN VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=182 l=4 nf=52 ad=27.405 as=27.405 pd=204.66 ps=204.66 $ 130 uA under common-mode control
 
 * NMOS cascodes, gain boosted
-* VBNC is left unconnected here because the boosters drive the cascode gates.
 XMCNP OUTP GBP FOLDP VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=20 ad=9.57 as=9.57 pd=72.38 ps=72.38 $ small gate load for a fast booster
 XMCNN OUTN GBN FOLDN VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=20 ad=9.57 as=9.57 pd=72.38 ps=72.38 $ small gate load for a fast booster
 
-* boosters, the fold node sits at their gate-source voltage
-XMBSP GBP FOLDP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ 4 uA in weak inversion, fold node 0.29 to 0.45 V
-XMBSN GBN FOLDN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ 4 uA in weak inversion, fold node 0.29 to 0.45 V
-XMBLP GBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 uA load, top source density
-XMBLN GBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 uA load, top source density
+* fold-node reference
+* The triode-referenced bias lines move 0.13 V from cold to hot, so the boosters hold the folding nodes at a
+* resistor drop instead, 0.22 to 0.3 V over the corners, midway between the sink and cascode saturation edges.
+XMRT RTOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ top source replica, 5 uA
+XMRC FOLDREF VBPC RTOP VDD sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16 $ cascode replica, 5 uA
+XRF FOLDREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 52 kOhm, 0.26 V at tt
 
-* PMOS cascodes
-XMCPP OUTP VBPC TOPP VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=40 ad=91.35 as=91.35 pd=642.18 ps=642.18 $ low vdsat for the 1.3 V output at ss_hot
-XMCPN OUTN VBPC TOPN VDD sky130_fd_pr__pfet_01v8 w=600 l=1 nf=40 ad=91.35 as=91.35 pd=642.18 ps=642.18 $ low vdsat for the 1.3 V output at ss_hot
+* boosters with a folded PMOS input, one a side
+* The break sources carry no signal in the product. The stability bench injects there.
+XMBTP BTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ 6 uA tail
+XMB1P BAP FOLDP BTP BTP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, low gm for a 30 MHz crossover with the slew current kept
+XMB2P BBP FOLDREF BTP BTP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input
+XMBSAP BAP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
+XMBSBP BBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
+XMBCAP GBPD VBNC BAP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
+XMBCBP BMP VBNC BBP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
+XMBMAP GBPD BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
+XMBMBP BMP BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
+VBSTP GBP GBPD dc 0 ac 0
+
+XMBTN BTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ 6 uA tail
+XMB1N BAN FOLDN BTN BTN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, low gm for a 30 MHz crossover with the slew current kept
+XMB2N BBN FOLDREF BTN BTN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input
+XMBSAN BAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
+XMBSBN BBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
+XMBCAN GBND VBNC BAN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
+XMBCBN BMN VBNC BBN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
+XMBMAN GBND BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
+XMBMBN BMN BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
+VBSTN GBN GBND dc 0 ac 0
+
+* PMOS cascodes, gain boosted
+XMCPP OUTP GCP TOPP VDD sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=80 ad=176.2 as=176.2 pd=1258.6 ps=1258.6 $ wide for a low vdsat at the 1.3 V output at ss_hot
+XMCPN OUTN GCN TOPN VDD sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=80 ad=176.2 as=176.2 pd=1258.6 ps=1258.6 $ wide for a low vdsat at the 1.3 V output at ss_hot
+
+* top-node reference, a top source and cascode replica
+XMQRT TOPREF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ top source replica, 5 uA
+XMQRC VSS VBPC TOPREF VDD sky130_fd_pr__pfet_01v8 w=46 l=1 nf=2 ad=6.67 as=6.67 pd=47.16 ps=47.16 $ cascode replica, TOPREF sits where the bias puts the top nodes
+
+* boosters with a folded NMOS input, one a side
+XMQTP QTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 10 uA tail
+XMQ1P QAP TOPP QTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA, input near VDD - 0.2 V
+XMQ2P QBP TOPREF QTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA
+XMQSAP QAP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
+XMQSBP QBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
+XMQCAP GCPD VBPC QAP VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
+XMQCBP QMP VBPC QBP VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
+XMQMAP GCPD QMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
+XMQMBP QMP QMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
+VBSTQP GCP GCPD dc 0 ac 0
+
+XMQTN QTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 10 uA tail
+XMQ1N QAN TOPN QTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA, input near VDD - 0.2 V
+XMQ2N QBN TOPREF QTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA
+XMQSAN QAN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
+XMQSBN QBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
+XMQCAN GCND VBPC QAN VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
+XMQCBN QMN VBPC QBN VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
+XMQMAN GCND QMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
+XMQMBN QMN QMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
+VBSTQN GCN GCND dc 0 ac 0
 
 * top sources
 XMTOPP TOPP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=780 l=2 nf=26 ad=121.8 as=121.8 pd=848.12 ps=848.12 $ 130 uA, vdsat sized at ss_hot

@@ -1,35 +1,5 @@
 * lightstepdac loop and noise fixtures
 
-* dac_core with the OTA outputs on their own pins
-* Same instances and wire loads as circuits/dac_core.spice, except that Xota drives OTAP and OTAN, so that a
-* bench probe can sit in series with each OTA output. Keep it in step with dac_core.
-.subckt dac_core_probed VDD VSS CLK IBIAS VREFP VREFN VCM VCMI
-+ ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7 OUTP OUTN CLKD OTAP OTAN
-Xbias VDD VSS IBIAS VBP VBPC VBN VBNC VBCM bias_distribution
-Xclock VDD VSS CLK PH1 PH1E PH1D PH2 PH2E PH2D CLKD clock_generator
-Xarray VDD VSS ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7 PH1 PH1E PH1D PH2E PH2D
-+ VREFP VREFN VCMI SUMP SUMN dac_array
-Xota VDD VSS SUMP SUMN OTAP OTAN VBP VBPC VBN VBNC VCMFB ota
-Xfeedback VDD VSS PH1E PH1D PH2E PH2D SUMP SUMN OUTP OUTN VCM VCMI lossy_feedback
-Xcmfb VDD VSS PH1 PH2 OUTP OUTN VCM VBCM VCMFB cmfb
-Cw_sump SUMP VSS 20f
-Cw_sumn SUMN VSS 20f
-Cw_outp OUTP VSS 40f
-Cw_outn OUTN VSS 40f
-Cw_ph1 PH1 VSS 60f
-Cw_ph1e PH1E VSS 60f
-Cw_ph1d PH1D VSS 60f
-Cw_ph2 PH2 VSS 60f
-Cw_ph2e PH2E VSS 60f
-Cw_ph2d PH2D VSS 60f
-Cw_vcmfb VCMFB VSS 15f
-Cw_vbp VBP VSS 15f
-Cw_vbpc VBPC VSS 15f
-Cw_vbn VBN VSS 15f
-Cw_vbnc VBNC VSS 15f
-Cw_vbcm VBCM VSS 15f
-.ends dac_core_probed
-
 * element bits held at N = 0 (elements 0 to 3 high) through bench buffers
 .subckt held_elements VBENCH VSS ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7
 Xb0 VBENCH VSS VBENCH ELEM0 bench_buffer
@@ -46,8 +16,9 @@ Xb7 VBENCH VSS VSS ELEM7 bench_buffer
 * With the switches held, the summing nodes and VCMFB reach the rest of the circuit only through capacitors,
 * and the junctions of the off switches on them leak (hundreds of pA at 125 C). Each gets a servo that sets
 * the value the switched circuit keeps there:
-* - summing-node difference: 1 GOhm from VCMI -/+ Vod / 2, a 5 Hz corner
-* - summing-node common mode: 1 uS of common-mode-only transconductance to VCMI, which the differential
+* - summing-node difference: 1 GOhm from VCMI -/+ (Vod - VOD) / 2, a 5 Hz corner, which holds the output
+*   difference at the voltage of the VOD pin
+* - summing-node common mode: 1 uS of common-mode-only transconductance to VCMI + V(VSUM), which the differential
 *   loop does not see and the common-mode loop sees only through the OTA's input rejection
 * - VCMFB: 100 MOhm from VBCM + Vocm - VCM, which overtakes the sense capacitors below 2 kHz
 * Every corner stays more than three decades below the loops' crossovers.
@@ -57,13 +28,13 @@ Xb7 VBENCH VSS VSS ELEM7 bench_buffer
 * share: charge share of the boot capacitor with the gate node (1.67 V of drive at 1.8 V in switch_ron).
 * The paths are noiseless (noisy=0) because they stand in for charge that the real circuit holds.
 .subckt held_dc_paths VDD OUTP OUTN SUMP SUMN VCMFB VBCM VCM VCMI
-+ BOOT1 IN1 BOOT2 IN2 BOOT3 IN3 BOOT4 IN4 share=0.93
-Bsump SUMP_SET 0 V = v(VCMI) - (v(OUTP) - v(OUTN)) / 2
++ BOOT1 IN1 BOOT2 IN2 BOOT3 IN3 BOOT4 IN4 VOD VSUM share=0.93
+Bsump SUMP_SET 0 V = v(VCMI) - (v(OUTP) - v(OUTN) - v(VOD)) / 2
 Rsump SUMP_SET SUMP 1G noisy=0
-Bsumn SUMN_SET 0 V = v(VCMI) + (v(OUTP) - v(OUTN)) / 2
+Bsumn SUMN_SET 0 V = v(VCMI) + (v(OUTP) - v(OUTN) - v(VOD)) / 2
 Rsumn SUMN_SET SUMN 1G noisy=0
-Bcmp 0 SUMP I = 1u * (v(VCMI) - (v(SUMP) + v(SUMN)) / 2)
-Bcmn 0 SUMN I = 1u * (v(VCMI) - (v(SUMP) + v(SUMN)) / 2)
+Bcmp 0 SUMP I = 1u * (v(VCMI) + v(VSUM) - (v(SUMP) + v(SUMN)) / 2)
+Bcmn 0 SUMN I = 1u * (v(VCMI) + v(VSUM) - (v(SUMP) + v(SUMN)) / 2)
 Bcmfb CMFB_SET 0 V = v(VBCM) + (v(OUTP) + v(OUTN)) / 2 - v(VCM)
 Rcmfb CMFB_SET VCMFB 100Meg noisy=0
 Bboot1 BOOT1_SET 0 V = v(IN1) + {share} * v(VDD)
