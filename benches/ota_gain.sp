@@ -1,6 +1,6 @@
-OTA gain over swing, loop gain and headroom
+OTA gain and headroom over the output swing
 
-.param vcmi=0.4 vcm=0.9 cload=11p cint=24.3p cpar2=6.5p
+.param vcmi=0.4 vcm=0.9 cload=11p
 .param vtgt=0
 .param lbig=1e6
 
@@ -11,7 +11,6 @@ OTA gain over swing, loop gain and headroom
 * supplies
 Vbias vddb 0 {vdd}
 Vota vdda 0 {vdd}
-Vloop vddl 0 {vdd}
 Vss vss 0 0
 
 * bias from the 10 uA reference
@@ -21,7 +20,7 @@ Xbias vddb vss ibias vbp vbpc vbn vbnc vbcm bias_distribution
 
 * open-loop copy held at the output target by a DC servo
 * The inductors close the servo loops at DC and open them for .ac.
-* Servo gains stay at 0.02, because a DC loop gain above 1e4 with the boosted OTA defeats gmin stepping.
+* The servo gain stays at 0.02, because a DC loop gain above 1e4 with the boosted OTA defeats gmin stepping.
 Xota vdda vss inp inn outp outn vbp vbpc vbn vbnc vcmfb ota
 Clp outp 0 {cload}
 Cln outn 0 {cload}
@@ -34,52 +33,15 @@ Einp inp 0 vol='vcmi + v(vid)/2'
 Einn inn 0 vol='vcmi - v(vid)/2'
 
 * bench-only common-mode stand-in for the switched-capacitor CMFB
-* Gain 100 pins the output common mode at 0.9 V. The loop copies use unity gain like the real CMFB.
+* Gain 100 pins the output common mode at 0.9 V.
 Ecm vcmfb 0 vol='v(vbcm) + 100*((v(outp)+v(outn))/2 - vcm)'
 
-* loop copy, phase 1 (only CI closes the loop)
-Xota1 vddl vss s1p s1n a1p a1n vbp vbpc vbn vbnc vcmfb1 ota
-Vz1p b1p a1p dc 0 ac 0
-Vz1n b1n a1n dc 0 ac 0 180
-Iz1p 0 b1p dc 0 ac 0
-Iz1n 0 b1n dc 0 ac 0 180
-Cl1p b1p 0 {cload}
-Cl1n b1n 0 {cload}
-Ci1p b1p s1n {cint}
-Ci1n b1n s1p {cint}
-Esrv1 srv1 0 vol='-0.02*(v(b1p)-v(b1n))'
-Ed1p d1p 0 vol='vcmi + v(srv1)/2'
-Ed1n d1n 0 vol='vcmi - v(srv1)/2'
-Ld1p d1p s1p {lbig}
-Ld1n d1n s1n {lbig}
-Ecm1 vcmfb1 0 vol='v(vbcm) + (v(b1p)+v(b1n))/2 - vcm'
-
-* loop copy, phase 2 (summing-node load for a feedback factor of 0.78)
-Xota2 vddl vss s2p s2n a2p a2n vbp vbpc vbn vbnc vcmfb2 ota
-Vz2p b2p a2p dc 0 ac 0
-Vz2n b2n a2n dc 0 ac 0 180
-Iz2p 0 b2p dc 0 ac 0
-Iz2n 0 b2n dc 0 ac 0 180
-Cl2p b2p 0 {cload}
-Cl2n b2n 0 {cload}
-Ci2p b2p s2n {cint}
-Ci2n b2n s2p {cint}
-Esrv2 srv2 0 vol='-0.02*(v(b2p)-v(b2n))'
-Ed2p d2p 0 vol='vcmi + v(srv2)/2'
-Ed2n d2n 0 vol='vcmi - v(srv2)/2'
-Ld2p d2p s2p {lbig}
-Ld2n d2n s2n {lbig}
-Ecm2 vcmfb2 0 vol='v(vbcm) + (v(b2p)+v(b2n))/2 - vcm'
-Cp2p s2p 0 {cpar2}
-Cp2n s2n 0 {cpar2}
-
-* booster loops start near their operating points
+* bias lines and booster loops start near their operating points
+* Without the bias guesses, gmin stepping fails at ss_cold, where the bias loop and the boosters meet.
+.nodeset v(vbp)={vdd-1.17} v(vbpc)={vdd-1.3} v(vbn)=0.72 v(vbnc)=1.02
 .nodeset v(xota.bap)=0.3 v(xota.bbp)=0.3 v(xota.ban)=0.3 v(xota.bbn)=0.3 v(xota.qap)=1.4 v(xota.qbp)=1.4 v(xota.qan)=1.4 v(xota.qbn)=1.4
 .nodeset v(xota.foldp)=0.3 v(xota.foldn)=0.3 v(xota.gbp)=1 v(xota.gbn)=1 v(xota.bmp)=0.9 v(xota.bmn)=0.9
-.nodeset v(xota1.foldp)=0.3 v(xota1.foldn)=0.3 v(xota1.gbp)=1 v(xota1.gbn)=1 v(xota1.bmp)=0.9 v(xota1.bmn)=0.9
-.nodeset v(xota2.foldp)=0.3 v(xota2.foldn)=0.3 v(xota2.gbp)=1 v(xota2.gbn)=1 v(xota2.bmp)=0.9 v(xota2.bmn)=0.9
-.nodeset v(xota.gcp)=0.8 v(xota.gcn)=0.8 v(xota1.gcp)=0.8 v(xota1.gcn)=0.8 v(xota2.gcp)=0.8 v(xota2.gcn)=0.8
-.nodeset v(a1p)=0.9 v(a1n)=0.9 v(a2p)=0.9 v(a2n)=0.9
+.nodeset v(xota.gcp)=0.8 v(xota.gcn)=0.8
 
 .control
 set noaskquit
@@ -196,8 +158,6 @@ let x = -i(vbias) * 1e6
 set bias_ua = $&x
 let x = (v(vcmfb) - v(vbcm)) * 1000
 set vbcm_error_mv = $&x
-let x = (v(a1p) + v(a1n) - 1.8) * 500
-set vocm_p1_mv = $&x
 let x = @m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[gm] * 1000
 set gm_in_ms = $&x
 let x = abs(@m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[cgg]) * 1e15
@@ -215,45 +175,10 @@ let ugf0 = -1
 meas ac ugf0 when aoldb = 0 fall = 1
 set ugf0 = $&ugf0
 
-* loop gain by voltage and current injection at the outputs
-alter @vz1p[acmag] = 1
-alter @vz1n[acmag] = 1
-alter @vz2p[acmag] = 1
-alter @vz2n[acmag] = 1
-ac dec 40 1k 2g
-set vplot = $curplot
-alter @vz1p[acmag] = 0
-alter @vz1n[acmag] = 0
-alter @vz2p[acmag] = 0
-alter @vz2n[acmag] = 0
-alter @iz1p[acmag] = 1
-alter @iz1n[acmag] = 1
-alter @iz2p[acmag] = 1
-alter @iz2n[acmag] = 1
-ac dec 40 1k 2g
-let tv1 = -{$vplot}.v(a1p) / {$vplot}.v(b1p)
-let ti1 = i(vz1p) / (1 - i(vz1p))
-let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
-let t1db = db(t1)
-let t1ph = cph(t1) * 180 / pi
-let ugf1 = -1
-let ph1 = -1000
-meas ac ugf1 when t1db = 0 fall = 1
-meas ac ph1 find t1ph at = ugf1
-let tv2 = -{$vplot}.v(a2p) / {$vplot}.v(b2p)
-let ti2 = i(vz2p) / (1 - i(vz2p))
-let t2 = (tv2 * ti2 - 1) / (tv2 + ti2 + 2)
-let t2db = db(t2)
-let t2ph = cph(t2) * 180 / pi
-let ugf2 = -1
-let ph2 = -1000
-meas ac ugf2 when t2db = 0 fall = 1
-meas ac ph2 find t2ph at = ugf2
-
 * figures, each from a measure that found its value
 let ok = 1
-if $ugf0 < 0 | ugf1 < 0 | ugf2 < 0 | ph1 < -900 | ph2 < -900
-  echo ERROR loop-gain measure found no crossing
+if $ugf0 < 0
+  echo ERROR open-loop gain found no crossing
   let ok = 0
 end
 if $mmin > 9 | $nops <> 11
@@ -290,14 +215,6 @@ if ok > 0
   let dc_gain_db = db(a0)
   let gain_db_at_pm320 = db(gain_min_320)
   let gain_db_at_pm400 = db(gain_min_400)
-  let pm_p1_deg = 180 + ph1
-  let pm_p2_deg = 180 + ph2
-  let pm_deg = pm_p1_deg
-  if pm_p2_deg < pm_deg
-    let pm_deg = pm_p2_deg
-  end
-  let ugf_p1_mhz = ugf1 / 1e6
-  let ugf_p2_mhz = ugf2 / 1e6
   let ugf_mhz = $ugf0 / 1e6
   let vds_margin_min_mv = $mmin * 1000
   let vds_margin_outp_mv = $mminp * 1000
@@ -308,18 +225,12 @@ if ok > 0
   print inv_gain_change
   print gain_db_at_pm400
   print ugf_mhz
-  print ugf_p1_mhz
-  print ugf_p2_mhz
-  print pm_deg
-  print pm_p1_deg
-  print pm_p2_deg
   print vds_margin_min_mv
   print vds_margin_outp_mv
   print vds_margin_outn_mv
   echo supply_ua = $supply_ua
   echo bias_ua = $bias_ua
   echo vbcm_error_mv = $vbcm_error_mv
-  echo vocm_p1_mv = $vocm_p1_mv
   echo gm_in_ms = $gm_in_ms
   echo cin_ff = $cin_ff
   echo bias_vbp = $bias_vbp

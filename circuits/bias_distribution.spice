@@ -7,7 +7,7 @@ XMIN IBIAS VBNC NIN VSS sky130_fd_pr__nfet_01v8 w=18 l=1.5 nf=2 ad=5.22 as=5.22 
 XMIS NIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ sink replica, 10 uA
 
 * start-up
-XMSTART VDD IBIAS VBNC VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts VBNC while IBIAS floats high, off in operation
+XMSTART VDD IBIAS VBNC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts VBNC while IBIAS floats high, off in operation; weak, so that gmin stepping passes at ss_cold
 
 * VBP
 XMPC VBP VBPC NP VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ cascode replica, 10 uA

@@ -55,28 +55,28 @@ XMCPP OUTP GCP TOPP VDD sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=80 ad=176.2 as=176
 XMCPN OUTN GCN TOPN VDD sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=80 ad=176.2 as=176.2 pd=1258.6 ps=1258.6 $ wide for a low vdsat at the 1.3 V output at ss_hot
 
 * top-node reference, a top source and cascode replica
-XMQRT TOPREF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ top source replica, 5 uA
-XMQRC VSS VBPC TOPREF VDD sky130_fd_pr__pfet_01v8 w=46 l=1 nf=2 ad=6.67 as=6.67 pd=47.16 ps=47.16 $ cascode replica, TOPREF sits where the bias puts the top nodes
+XMQRT TOPREF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ top source replica, 2.5 uA
+XMQRC VSS VBPC TOPREF VDD sky130_fd_pr__pfet_01v8 w=23 l=1 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ cascode replica, TOPREF sits where the bias puts the top nodes
 
 * boosters with a folded NMOS input, one a side
-XMQTP QTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 10 uA tail
-XMQ1P QAP TOPP QTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA, input near VDD - 0.2 V
-XMQ2P QBP TOPREF QTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA
-XMQSAP QAP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
-XMQSBP QBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
-XMQCAP GCPD VBPC QAP VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
-XMQCBP QMP VBPC QBP VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
+XMQTP QTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=4 nf=2 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 6 uA tail
+XMQ1P QAP TOPP QTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 3 uA, input near VDD - 0.2 V
+XMQ2P QBP TOPREF QTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 3 uA
+XMQSAP QAP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.58 ps=26.58 $ 4 uA, leaves 1 uA in each branch
+XMQSBP QBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.58 ps=26.58 $ 4 uA, leaves 1 uA in each branch
+XMQCAP GCPD VBPC QAP VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1 uA at the cascode replica density
+XMQCBP QMP VBPC QBP VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1 uA at the cascode replica density
 XMQMAP GCPD QMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
 XMQMBP QMP QMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
 VBSTQP GCP GCPD dc 0 ac 0
 
-XMQTN QTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=4 nf=4 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 10 uA tail
-XMQ1N QAN TOPN QTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA, input near VDD - 0.2 V
-XMQ2N QBN TOPREF QTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 5 uA
-XMQSAN QAN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
-XMQSBN QBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=2 nf=2 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ 7 uA, leaves 2 uA in each branch
-XMQCAN GCND VBPC QAN VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
-XMQCBN QMN VBPC QBN VDD sky130_fd_pr__pfet_01v8 w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2 uA at the cascode replica density
+XMQTN QTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=4 nf=2 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 6 uA tail
+XMQ1N QAN TOPN QTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 3 uA, input near VDD - 0.2 V
+XMQ2N QBN TOPREF QTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ weak inversion at 3 uA
+XMQSAN QAN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.58 ps=26.58 $ 4 uA, leaves 1 uA in each branch
+XMQSBN QBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=3.48 pd=26.58 ps=26.58 $ 4 uA, leaves 1 uA in each branch
+XMQCAN GCND VBPC QAN VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1 uA at the cascode replica density
+XMQCBN QMN VBPC QBN VDD sky130_fd_pr__pfet_01v8 w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1 uA at the cascode replica density
 XMQMAN GCND QMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
 XMQMBN QMN QMN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small mirror, pole well above the booster crossover
 VBSTQN GCN GCND dc 0 ac 0
