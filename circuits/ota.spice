@@ -1,4 +1,4 @@
-* Folded-cascode OTA
+* Gain-boosted folded-cascode OTA
 
 .subckt ota VDD VSS INP INN OUTP OUTN VBP VBPC VBN VBNC VCMFB
 
@@ -35,8 +35,8 @@ XMBSAP BAP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624
 XMBSBP BBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
 XMBCAP GBPD VBNC BAP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
 XMBCBP BMP VBNC BBP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
-XMBMAP GBPD BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
-XMBMBP BMP BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
+XMBMAP GBPD BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
+XMBMBP BMP BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
 VBSTP GBP GBPD dc 0 ac 0
 
 XMBTN BTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ 6 uA tail
@@ -46,8 +46,8 @@ XMBSAN BAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624
 XMBSBN BBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
 XMBCAN GBND VBNC BAN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
 XMBCBN BMN VBNC BBN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
-XMBMAN GBND BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
-XMBMBN BMN BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, short for a mirror pole near 300 MHz
+XMBMAN GBND BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
+XMBMBN BMN BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
 VBSTN GBN GBND dc 0 ac 0
 
 * PMOS cascodes, gain boosted
