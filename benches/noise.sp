@@ -42,10 +42,9 @@ Btemp TEMPK 0 V = temper + 273.15
 
 .nodeset v(xcore2.xarray.bit0)={vdd} v(xcore2.xarray.bit1)={vdd} v(xcore2.xarray.bit2)={vdd} v(xcore2.xarray.bit3)={vdd}
 .nodeset v(xcore2.xarray.bit4)=0 v(xcore2.xarray.bit5)=0 v(xcore2.xarray.bit6)=0 v(xcore2.xarray.bit7)=0
-.nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
 .nodeset v(xcore1.vbp)={vdd-1.17} v(xcore1.vbpc)={vdd-1.3} v(xcore1.vbn)=0.72 v(xcore1.vbnc)=1.02
 .nodeset v(xcore2.vbp)={vdd-1.17} v(xcore2.vbpc)={vdd-1.3} v(xcore2.vbn)=0.72 v(xcore2.vbnc)=1.02
-.nodeset v(xcore1.sump)=0.4 v(xcore1.sumn)=0.4 v(xcore2.sump)=0.4 v(xcore2.sumn)=0.4 v(xcore1.vcmfb)=0.72 v(xcore2.vcmfb)=0.72
+.nodeset v(xcore1.vcmfb)=0.72 v(xcore2.vcmfb)=0.72
 .nodeset v(xcore1.xota.foldp)=0.27 v(xcore1.xota.foldn)=0.27 v(xcore2.xota.foldp)=0.27 v(xcore2.xota.foldn)=0.27
 .nodeset v(xcore1.xota.topp)={vdd-0.17} v(xcore1.xota.topn)={vdd-0.17} v(xcore2.xota.topp)={vdd-0.17} v(xcore2.xota.topn)={vdd-0.17}
 

@@ -39,7 +39,7 @@ Ecm vcmfb 0 vol='v(vbcm) + 100*((v(outp)+v(outn))/2 - vcm)'
 * bias lines and booster loops start near their operating points
 * Without the bias guesses, gmin stepping fails at ss_cold, where the bias loop and the boosters meet.
 .nodeset v(vbp)={vdd-1.17} v(vbpc)={vdd-1.3} v(vbn)=0.72 v(vbnc)=1.02
-.nodeset v(outp)=0.9 v(outn)=0.9 v(vid)=0 v(xota.topp)={vdd-0.17} v(xota.topn)={vdd-0.17}
+.nodeset v(xota.topp)={vdd-0.17} v(xota.topn)={vdd-0.17}
 .nodeset v(xota.bap)=0.3 v(xota.bbp)=0.3 v(xota.ban)=0.3 v(xota.bbn)=0.3 v(xota.qap)=1.4 v(xota.qbp)=1.4 v(xota.qan)=1.4 v(xota.qbn)=1.4
 .nodeset v(xota.foldp)=0.3 v(xota.foldn)=0.3 v(xota.gbp)=1 v(xota.gbn)=1 v(xota.bmp)=0.9 v(xota.bmn)=0.9
 .nodeset v(xota.gcp)=0.8 v(xota.gcn)=0.8

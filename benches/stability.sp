@@ -51,14 +51,14 @@ Ibp_n1 0 xcore1.xota.gcn dc 0 ac 0
 Ibp_p2 0 xcore2.xota.gcp dc 0 ac 0
 Ibp_n2 0 xcore2.xota.gcn dc 0 ac 0
 
-* latched bits of the phase 2 copy, which holds them without an input, and guesses for the bias, summing
-* nodes and OTA internals, without which the operating point at ss_cold lands in a false state
+* latched bits of the phase 2 copy, which holds them without an input, and guesses for the bias, VCMFB and
+* OTA internals, without which the operating point at ss_cold lands in a false state
+* Outputs and summing nodes get no guess, because they move with the operating point.
 .nodeset v(xcore2.xarray.bit0)={vdd} v(xcore2.xarray.bit1)={vdd} v(xcore2.xarray.bit2)={vdd} v(xcore2.xarray.bit3)={vdd}
 .nodeset v(xcore2.xarray.bit4)=0 v(xcore2.xarray.bit5)=0 v(xcore2.xarray.bit6)=0 v(xcore2.xarray.bit7)=0
-.nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
 .nodeset v(xcore1.vbp)={vdd-1.17} v(xcore1.vbpc)={vdd-1.3} v(xcore1.vbn)=0.72 v(xcore1.vbnc)=1.02
 .nodeset v(xcore2.vbp)={vdd-1.17} v(xcore2.vbpc)={vdd-1.3} v(xcore2.vbn)=0.72 v(xcore2.vbnc)=1.02
-.nodeset v(xcore1.sump)=0.4 v(xcore1.sumn)=0.4 v(xcore2.sump)=0.4 v(xcore2.sumn)=0.4 v(xcore1.vcmfb)=0.72 v(xcore2.vcmfb)=0.72
+.nodeset v(xcore1.vcmfb)=0.72 v(xcore2.vcmfb)=0.72
 .nodeset v(xcore1.xota.foldp)=0.27 v(xcore1.xota.foldn)=0.27 v(xcore2.xota.foldp)=0.27 v(xcore2.xota.foldn)=0.27
 .nodeset v(xcore1.xota.topp)={vdd-0.17} v(xcore1.xota.topn)={vdd-0.17} v(xcore2.xota.topp)={vdd-0.17} v(xcore2.xota.topn)={vdd-0.17}
 .nodeset v(xcore1.xota.gbp)=1 v(xcore1.xota.gbn)=1 v(xcore2.xota.gbp)=1 v(xcore2.xota.gbn)=1
