@@ -77,7 +77,7 @@ while k < 80
   let k = k + 1
 end
 
-* common-mode excursion of VCMFB: ripple over the last settled cycle and peak deviation after the step
+* common-mode excursion of VCMFB: ripple over the last settled cycle and overshoot past the final value
 let ta = t0 + 38*period
 let tb = t0 + 39*period
 meas tran vmax_before max v(vcmfb) from=$&ta to=$&tb
@@ -85,13 +85,9 @@ meas tran vmin_before min v(vcmfb) from=$&ta to=$&tb
 let ta = tstep
 let tb = t0 + 80*period
 meas tran vmax_after max v(vcmfb) from=$&ta to=$&tb
-meas tran vmin_after min v(vcmfb) from=$&ta to=$&tb
 let vcmfb_ripple_mv = (vmax_before - vmin_before) * 1000
-let vcmfb_excursion_mv = abs(vmax_after - vafter) * 1000
-if abs(vmin_after - vafter) * 1000 > vcmfb_excursion_mv
-  let vcmfb_excursion_mv = abs(vmin_after - vafter) * 1000
-end
-print vcmfb_settled_v cmfb_gain cycles_to_settle vcmfb_ripple_mv vcmfb_excursion_mv
+let vcmfb_overshoot_mv = (vmax_after - vafter) * 1000
+print vcmfb_settled_v cmfb_gain cycles_to_settle vcmfb_ripple_mv vcmfb_overshoot_mv
 .endc
 
 .end
