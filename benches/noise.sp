@@ -24,7 +24,7 @@ Cload_n1 OUTN1 LOAD1 5p
 Vload1 LOAD1 0 dc 0 ac 1
 Xpaths1 VDD OUTP1 OUTN1 xcore1.sump xcore1.sumn xcore1.vcmfb xcore1.vbcm VCM1 VCMI1
 + xcore1.xfeedback.xsap1.ct OUTP1 xcore1.xfeedback.xsan1.ct OUTN1
-+ xcore1.xcmfb.xsxp1.ct VCM1 xcore1.xcmfb.xsxn1.ct VCM1 held_dc_paths
++ xcore1.xcmfb.xsxp1.ct VCM1 xcore1.xcmfb.xsxn1.ct VCM1 0 0 held_dc_paths
 
 * phase 2 copy
 Xref2 VDD 0 VREFP2 VREFN2 VCM2 VCMI2 IBIAS2 bench_references
@@ -35,7 +35,7 @@ Cload_n2 OUTN2 LOAD2 5p
 Vload2 LOAD2 0 dc 0 ac 1
 Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VCMI2
 + xcore2.xfeedback.xsap2.ct VCM2 xcore2.xfeedback.xsan2.ct VCM2
-+ xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 held_dc_paths
++ xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 0 0 held_dc_paths
 
 * absolute temperature for kT
 Btemp TEMPK 0 V = temper + 273.15
@@ -46,7 +46,11 @@ XCU 0 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .nodeset v(xcore2.xselect.bit0)={vdd} v(xcore2.xselect.bit1)={vdd} v(xcore2.xselect.bit2)={vdd} v(xcore2.xselect.bit3)={vdd}
 .nodeset v(xcore2.xselect.bit4)=0 v(xcore2.xselect.bit5)=0 v(xcore2.xselect.bit6)=0 v(xcore2.xselect.bit7)=0
-.nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
+.nodeset v(xcore1.vbp)={vdd-1.17} v(xcore1.vbpc)={vdd-1.3} v(xcore1.vbn)=0.72 v(xcore1.vbnc)=1.02
+.nodeset v(xcore2.vbp)={vdd-1.17} v(xcore2.vbpc)={vdd-1.3} v(xcore2.vbn)=0.72 v(xcore2.vbnc)=1.02
+.nodeset v(xcore1.vcmfb)=0.72 v(xcore2.vcmfb)=0.72
+.nodeset v(xcore1.xota.foldp)=0.27 v(xcore1.xota.foldn)=0.27 v(xcore2.xota.foldp)=0.27 v(xcore2.xota.foldn)=0.27
+.nodeset v(xcore1.xota.topp)={vdd-0.17} v(xcore1.xota.topn)={vdd-0.17} v(xcore2.xota.topp)={vdd-0.17} v(xcore2.xota.topn)={vdd-0.17}
 
 .control
 set noaskquit
