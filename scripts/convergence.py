@@ -41,6 +41,13 @@ def prepare(base, folder, cycles, options, step, xtrtol):
     (folder / "run.sp").write_text(deck)
 
 
+def log_errors(folder):
+    """Exit status and error lines of a finished run, read from its log."""
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.search(r"error|time reversal", line, re.I)]
+    return (0 if "Total analysis time" in text else 1), errors
+
+
 def cycle_means(folder, cycles):
     time, columns = measure.read_columns(folder / "bit_probe.txt", 21)
     vd = columns[0]
@@ -54,14 +61,17 @@ def main():
     parser.add_argument("--cycles", type=int, default=300)
     parser.add_argument("--skip", type=int, default=64)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--compare-only", action="store_true", help="read the runs already in out")
     args = parser.parse_args()
 
-    folders = {}
-    for name, (options, step, xtrtol) in VARIANTS.items():
-        folders[name] = args.out / name
-        prepare(args.base, folders[name], args.cycles, options, step, xtrtol)
-    with ThreadPoolExecutor(args.jobs) as pool:
-        outcomes = dict(zip(folders, pool.map(simulate, folders.values())))
+    folders = {name: args.out / name for name in VARIANTS}
+    if args.compare_only:
+        outcomes = {name: log_errors(folder) for name, folder in folders.items()}
+    else:
+        for name, (options, step, xtrtol) in VARIANTS.items():
+            prepare(args.base, folders[name], args.cycles, options, step, xtrtol)
+        with ThreadPoolExecutor(args.jobs) as pool:
+            outcomes = dict(zip(folders, pool.map(simulate, folders.values())))
 
     failed = False
     for name, (code, errors) in outcomes.items():
@@ -69,11 +79,7 @@ def main():
         for line in errors[:5]:
             print(f"    {line}")
         failed |= code != 0 or bool(errors)
-    if failed:
-        print("convergence: a run failed or printed an error")
-        return 1
-
-    # Compare cycle means after the start-up with each reference
+    # Compare cycle means after the start-up with each reference, failed runs included
     means = {name: cycle_means(folder, args.cycles - 1)[args.skip:] for name, folder in folders.items()}
     for reference in ("reference_gear", "reference_trap"):
         for name in VARIANTS:
@@ -84,6 +90,9 @@ def main():
             print(f"{name}_vs_{reference}_uv_rms_in_band = {in_band:.3f}")
             print(f"{name}_vs_{reference}_uv_rms = {1e6 * np.std(difference):.3f}")
             print(f"{name}_vs_{reference}_uv_mean = {1e6 * difference.mean():.3f}")
+    if failed:
+        print("convergence: a run failed or printed an error")
+        return 1
     return 0
 
 
