@@ -4,8 +4,9 @@ Design review
 The plan of lightstepdac was reviewed before design work against the requirements alone. Each finding is a
 concrete case worked through the plan by hand, without simulation, and is kept here with its failing case, its
 severity, the fix (or the reason for none), the bench or test that covers it and its status. A second reading of
-the plan added R2-1 to R2-4. Figures in the status column are from the schematic and name their bench and corner.
-The runs are listed in the README.
+the plan added R2-1 to R2-4, and a review of the first whole circuit in transistors added R3-1 to R3-11. Figures
+in the status column name their bench and corner, and whether the array was schematic or extracted. The runs are
+listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -182,19 +183,19 @@ The runs are listed in the README.
      - Serious
      - An OTA whose every device keeps vds at or above vdsat over 0.5 to 1.3 V on each output at every corner, with the DR-3 gain kept
      - ``ota_gain`` (least vds - vdsat of every device over the range, every corner); ``function`` at ss_cold
-     - STATUS_R31
+     - Fixed in the OTA: each cascode has its own folded-input booster and the folding node sits at a resistor reference (0.22 to 0.30 V). ``ota_gain`` reads a least vds - vdsat of 12.6 mV (ss_hot, PMOS cascodes at 1.3 V) to 62.5 mV over the four corners, 92.6 to 99.6 dB of gain and a 1/A change of at most 1.29e-5. ``function`` at ss_cold: CI_SSCOLD.
    * - R3-2
      - The booster loops are unchecked and the settling tail at ss_hot (169.6 ns, 40% overshoot) comes from them
      - Serious
      - Booster loops designed for their place and their margins shown; the stability bench adds each booster loop and the main loops at +/-0.4 V a side, lowest margin as the row's figure
      - ``stability`` at every corner; ``settling`` at ss_hot
-     - STATUS_R32
+     - Fixed for the NMOS boosters (71.6 to 75.2 degrees differential, 78.0 to 80.2 common mode over the four corners, the lowest of every loop and point in ``stability``). ``settling`` at ss_hot CI_SETTLE_SSHOT. The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
    * - R3-3
      - Whole-core figures moved with solver settings by more than the 80 dB row allows (tt 86.7 against 90.1 dB with the step limit, ss_cold 22.9 dB under Gear against 64.3 dB under the trapezoidal rule), and startup printed time reversals of ``d_cosim``
      - Serious
      - A reference run (default tolerances, 1 ns step limit, both methods) of a 300-cycle tone at tt and ss_cold; the long-run settings stand if the in-band cycle-mean difference stays under 13 uV rms and the methods agree; no run prints an ngspice error
      - ``make convergence`` (scripts/convergence.py), result in doc/design_notes.md
-     - STATUS_R33
+     - Open: at tt the long-run settings stay within 10 uV in band of the references, and the two references agree within 3 uV; at ss_cold the references agree within 1.4 uV but the long-run settings differ by 52 uV, and under the trapezoidal rule print time reversals (long_run_settings in signoff/pending).
    * - R3-4
      - The SNDR measure counted 6 of the 13 in-band bins, so unshaped in-band error read 1.3 to 8.1 dB high
      - Serious
@@ -206,37 +207,37 @@ The runs are listed in the README.
      - Serious
      - Minimum-length switching devices everywhere, long devices only as static resistors
      - ``cost_probe`` (10 cycles, Newton iterations) at ff_cold against tt; ``tone`` and ``startup`` at ff_cold inside CI; ``clock_phases`` at every corner
-     - STATUS_R35
+     - Open: the clock generator now uses minimum-length switching devices with res_high_po and MIM delays and meets its budget at every corner (``clock_phases``), but ``cost_probe`` still needs 60,798 Newton iterations at ff_cold against 11,339 at tt, a cost that follows the kit's MOS model at -40 C. The tone at ff_cold runs past its time-out (signoff/pending).
    * - R3-6
      - The bootstrapped switch's inner node K follows the boosted gate to 3.3 V at ff_cold, so XMD sees 3.3 V
      - Serious
      - Every device of the switch stays within the supply at every corner
      - ``device_stress`` (largest gate-source, gate-drain or drain-source voltage of any MOS in the core), a row of the project's configuration held to 1.98 V
-     - STATUS_R36
+     - K is held at VDD by XMH while the gate is boosted, and XMD sees at most 2.08 V. ``device_stress`` reads CI_STRESS; open (signoff/pending).
    * - R3-7
      - CI took 83.5 minutes with ff_cold cut off by its time-out
      - Serious
      - A 1024-cycle tone record read against the ideal response to its codes (R3-4), and the clock generator of R3-5
      - ``tests/test_measure.py``: 1024-cycle records within 1 dB of a 16,448-cycle record with the same distortion, noise and mismatch; CI time and CPU minutes of every bench in the README
-     - STATUS_R37
+     - The tone bench runs 1089 cycles instead of 2113, and the short-record tests pass within 0.5 dB. CI took CI_TIME on 8 cores, over the 45-minute aim because of the tone at ff_cold (ci_time in signoff/pending).
    * - R3-8
      - The CMFB block bench loaded VCMFB with 100 fF against about 8 pF of sink gates, so its gain and settling read eight times optimistic
      - Minor
      - Each block bench loaded by its next stage; the common-mode excursion at ss_cold printed
      - ``cmfb_response``, ``clock_phases``
-     - STATUS_R38
+     - Fixed: ``cmfb_response`` carries the OTA's two kit sink devices (gain 0.737, 38 cycles to settle, VCMFB ripple 1.50 mV at ss_cold) and ``clock_phases`` the real gate loads of every phase net.
    * - R3-9
      - The kit's MIM mismatch is one sixth of the 0.25% budget, so the five-seed test_mode figures show the kit's matching
      - Minor
      - State the sigma each figure carries, and run test_mode with per-unit offsets at the budgeted 0.25%
      - ``make budget_mismatch`` (scripts/budget_mismatch.py, five fixed seeds), result in doc/design_notes.md
-     - STATUS_R39
+     - The kit's MIM mismatch (about 0.042% a unit) is what ``test_mode_mismatch`` carries. ``make budget_mismatch`` draws the units at 0.25% with five fixed seeds but has not been run on the final circuit (signoff/pending).
    * - R3-10
      - The stability and noise benches used a hand copy of dac_core
      - Minor
      - One top-level netlist that every bench uses
      - ``stability``, ``noise``
-     - STATUS_R310
+     - Fixed: ``stability`` and ``noise`` instantiate circuits/dac_core.spice and inject at its 0 V sources; dac_core_probed is gone.
    * - R3-11
      - At ss_cold the tone's error followed element switching, not output swing (22.9 dB under Gear)
      - Serious

@@ -7,9 +7,11 @@ selector in SystemVerilog and dumped into a folded-cascode OTA, which forms a lo
 at 3.072 MHz, from 1.62 V to 1.98 V and -40 C to 125 C.
 
 ```
- CODE[3:0] ─► element_selector (SV) ─ELEM[7:0]─► dac_array (8 x 2 Cu, bit latches, ref and top-plate switches)
- TEST_EN, TEST_SEL[2:0], RST_N ─┘      ▲                   │ SUMP, SUMN (about VCMI)
+ CODE[3:0] ─► element_selector (SV) ─ELEM[7:0]─► plate_select (bit latches, plate decode)
+ TEST_EN, TEST_SEL[2:0], RST_N ─┘      ▲                   │ SELP, SELPB, SELN, SELNB
                                        │ CLKD              ▼
+                                       │        dac_array (drawn: 16 Cu, reference and top-plate switches)
+                                       │                   │ SUMP, SUMN (about VCMI)
  CLK ─► clock_generator ─ PH1, PH1E, PH1D, PH2, PH2E, PH2D ─► ota ◄─► lossy_feedback (CI, Cd, bootstrapped switches)
                                                            │ ▲                  │
  IBIAS ─► bias_distribution ─ VBN, VBNC, VBP, VBPC, VBCM ──┘ └── cmfb ◄────────┘ OUTP, OUTN (about VCM)
@@ -18,57 +20,36 @@ at 3.072 MHz, from 1.62 V to 1.98 V and -40 C to 125 C.
 
 ## Results
 
-All figures are from the schematic netlists in transistors (first cut, no layout yet), from one
-`signoff run signoff/lightstepdac.toml` of the work tree on 2026-12-25 (83.5 minutes on 8 cores). Corners are tt
-(1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C). CI repeats every row at
-every corner, and its figures are in `build/signoff/lightstepdac/spec/table.md`.
+RESULTS_TABLE
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Whole circuit, -3 dBFS tone, in-band SNDR of the cycle-mean output (`tone`) | at least 80 dB | 89.96 dB | 91.33 dB | 22.87 dB | time-out | met at tt, open |
-| Test mode, element error (`test_mode`) | at most 1% | 0.036% | 0.042% | 0.041% | 0.038% | met |
-| Test mode with mismatch, 5 seeds at tt | at most 1% | 0.045% to 0.064% | | | | met |
-| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 104.6 ns | 169.6 ns | 100.6 ns | 85.6 ns | open at ss_hot |
-| Differential phase margin, lower phase (`stability`) | at least 55 deg | 91.0 | 92.4 | 92.9 | 90.1 | met |
-| Common-mode phase margin, lower phase (`stability`) | at least 55 deg | 91.0 | 90.5 | 90.6 | 91.1 | met |
-| Filter corner (`filter_step`) | 90 to 110 kHz | 100.2 kHz | 99.6 kHz | 100.2 kHz | 100.1 kHz | met |
-| In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 13.2 | 12.7 | 12.7 | 13.7 | met |
-| Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.068 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | no value | no value | 22.1 us | 14.0 us | open |
-| SNDR, model (`model`) | at least 80 dB | | | | | not built |
-| Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
-| Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |
+LAYOUT_TEXT
 
-The power figure excludes the selector, which runs as RTL in `d_cosim`. Its gate-level netlist joins once the flow
-exists. The noise figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in
-transient, so `noise` combines the held-phase `.noise` result of the larger phase with the sampled kT/C of every
-switched capacitor, in root-sum-square.
-
-Open rows and unbuilt parts are listed, with their figures and causes, in `signoff/pending`, which `make test`
-prints: the tone at ss_cold and ff_cold, settling at ss_hot and startup at tt and ss_hot.
-
-The tone at tt reads 89.96 dB. The third harmonic of the cycle-mean output was the limit of the first cut (74.2 dB
-at tt). It came from the OTA's recovery when the damping capacitor connects to the output at the start of phase
-1, and it fell once that connection was made through a weak switch and the OTA currents were raised by 1.3
-(`doc/design_notes.md`). The tone bench now runs at 1.43 to 1.51 CPU seconds a cycle at tt, ss_hot and ss_cold
-with seven other runs beside it (`seconds_per_cycle`, same run), against 2.0 to 2.2 s before, mainly because
-`xtrtol=7` undoes the trtol of 1 that ngspice imposes whenever XSPICE instances are present. The whole run took
-83.5 minutes, over the 30-minute aim, which is listed in `signoff/pending` (ci_time).
+![dac_array layout](doc/dac_array.png)
 
 ## Running it
 
-You need ngspice 45 with XSPICE and its `ivlng` code model, Icarus Verilog 13, GNU Make, Python 3 with NumPy and
-pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project's figures
-against its specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN`
-means that every miss is on the list of open items in `signoff/pending`.
+You need ngspice 45 with XSPICE and its `ivlng` code model, Icarus Verilog 13, Magic with the SKY130 PDK under
+`$PDK_ROOT`, GNU Make, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that judges the
+project's figures against its specification, runs DRC and LVS on the drawn array and simulates its extraction.
+Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that every miss is on
+the list of open items in `signoff/pending`.
 
 ```
-make          # the whole circuit at typical: the tone bench at tt, with its SNDR
+make          # draws the array and runs the whole circuit at typical: the tone bench at tt, with its SNDR
 make test     # what CI runs: pytest, signoff run on each configuration in signoff/, and the open items
 ```
 
 `.ci/run` installs the Python packages and calls `make test`. To run one bench at one corner while you work, use
-`signoff sim signoff/lightstepdac.toml BENCH --corner CORNER`.
+`signoff sim signoff/lightstepdac.toml BENCH --corner CORNER`. Longer runs that CI does not make, with their
+results recorded in `doc/design_notes.md` or `doc/crossings.md`:
+
+| Target | What it runs |
+|---|---|
+| `make convergence` | a 300-cycle tone at tt and ss_cold with the long-run solver settings against reference runs, both integration methods |
+| `make budget_mismatch` | test mode with the unit capacitors drawn at the budgeted 0.25%, five fixed seeds |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+
+CPU_TEXT
 
 ## Operation
 
@@ -95,7 +76,8 @@ fs ln(1/p) / 2 pi with p = 1 - Cd/CI.
 
 CODE must change after the rising edge of CLK and hold until CLKD has risen in the next phase 2. The bench
 modulator launches each code on CLK's rising edge, and the selector captures it on CLKD about half a period later,
-while the bit latches of the array are closed. The latches are transparent only while PH1 is high.
+while the bit latches of plate_select are closed. The latches are transparent only while PH1 is high, and ELEM
+drives only transistor gates in them, so its edges in phase 2 cannot disturb a held bit.
 
 In test mode every reading is nominally -0.6 V (N = -6), and an element whose weight is 1% off moves its reading
 by 1% of a unit step (2 mV). The `test_mode` bench holds each selection for 24 cycles (48 for the first) and reads
@@ -106,11 +88,13 @@ the mean of exactly its last 8 whole cycles, as a DC meter with a settling delay
 | Path | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and `dac_core.spice`, the top level |
+| `layout/dac_array.tcl` | the Magic script that draws the array from the kit's device generators |
 | `rtl/element_selector.sv` | the DWA element selector with test mode |
 | `benches/` | ngspice decks of the whole core and of each block, and their fixtures |
 | `benches/logic/dac_stimulus.sv` | the bench second-order modulator around the selector, run in `d_cosim` |
-| `analysis/` | the SNDR and cycle measurements, run after each deck |
-| `tests/` | pytest tests of the measurements |
-| `signoff/` | the sign-off configuration, the copied locked limits and the open items |
+| `analysis/` | the SNDR, cycle and device-stress measurements, run after each deck |
+| `scripts/` | the convergence, budgeted-mismatch and crossing runs |
+| `tests/` | pytest tests of the measurements, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the copied locked limits and the open items |
 | `doc/design_review.rst` | the design review's findings and what covers each |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |

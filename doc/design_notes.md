@@ -17,6 +17,33 @@ and corner that showed them.
 - VBNC came only from the bias loop itself, which had a zero-current state with IBIAS floating high. An NMOS
   follower from IBIAS onto VBNC, off in operation, starts it.
 
+- The booster of the first OTA set the folding node at its own gate-source voltage (0.45 V at ss_cold), so the
+  NMOS cascodes left saturation below about 0.55 V at the output. Each NMOS cascode now has its own booster with a
+  PMOS lvt input pair, which holds the folding node at FOLDREF, 5 uA through a 52 kOhm res_high_po resistor (0.22
+  to 0.30 V over the corners). A first reference copied from the triode bias replica sat at 0.27 V at ff_cold but
+  0.40 V at ss_hot, where the cascodes had -46 mV of margin at 0.5 V, so the resistor took its place.
+- A regular-threshold 2/1 PMOS mirror in the NMOS booster needed 1.27 V of gate drive at ss_cold, which starved
+  the booster's cascode. The mirror is lvt.
+- With the PMOS cascodes unboosted, 1/A rose by 8.3e-5 to 1.07e-4 out to +/-0.32 V a side at ss_hot and the gain
+  was 57.4 dB at +/-0.4 V. The PMOS cascodes (now 1200/1) got boosters with NMOS lvt inputs, which hold the top
+  node at a replica (TOPREF): 1.29e-5 and 83.3 dB at ss_hot (`ota_gain`).
+- Wider PMOS cascodes with an unscaled VBPC replica lowered the top node to -15 mV of margin at ss_hot. The
+  replica follows the cascode density (46 um) and its triode device went from 6 to 8 um.
+- The first NMOS boosters, with weak-inversion 16/0.5 inputs, crossed at 100 MHz with 10 to 20 degrees of margin
+  (`stability`, which now breaks every booster loop at 0 V sources inside the OTA). Strong-inversion 1/1 inputs,
+  3/0.5 cascodes and a 4/1 lvt mirror give 71 to 80 degrees at 24 to 41 MHz. The PMOS boosters cross at 3 to 5.5
+  MHz, below the main loop, with 81 to 89 degrees. That is not the placement the booster rule asks for, and it is
+  accepted only because the top node moves little in a step, which the settling figures show.
+- The operating point of `ota_gain` failed gmin and source stepping at ss_cold because of the 1/1 start-up device
+  of the bias. It is now 0.42/4, and the bias still starts in 8.4 us (`ota_bias_startup`).
+- The held-phase operating point of `stability` at ss_cold fell back to a transient that stopped in a false state
+  (outputs at 1.55 V, VCMFB at -0.27 V). Guesses for the bias lines, VCMFB and the OTA's internal nodes fix it.
+  Guesses for the outputs and summing nodes broke the +/-0.4 V points and were dropped.
+- With 10 uA PMOS boosters the whole core drew 1.1925 mW at tt. The PMOS boosters now run 6 uA tails and 4 uA
+  sinks and the top reference 2.5 uA, for 1.1665 mW (`power`, schematic array).
+- `cmfb_response` loaded VCMFB with 100 fF. It now carries the two kit sink devices of the OTA (182/4), and reads a
+  gain of 0.737 and 38 cycles to settle at ss_cold.
+
 ## Clock generator and array
 
 - Non-overlap, lead and lag were 1.1, 1.1 and 0.9 ns at ff_cold (`clock_phases`). Larger delay elements fixed them
@@ -115,6 +142,15 @@ and corner that showed them.
   flat in-band error reads within 0.1 dB of its known power, and 1024-cycle records at three start offsets read
   within 0.5 dB of a 16,448-cycle record with the same mismatch, distortion and noise. A Blackman-Harris window on
   the residual read up to 1.5 dB optimistic, because its main lobe carried the last in-band bins out of the band.
+- `make convergence` ran a 300-cycle tone (the `bit_probe` deck) at tt and at ss_cold with the long-run settings
+  and with a reference (ngspice's default tolerances, trtol 1, a 1 ns step limit), each under Gear and the
+  trapezoidal rule, and compared the cycle means from cycle 64 on. The two references agree within 3.0 uV rms in
+  band at tt and 1.4 uV at ss_cold, so the circuit no longer depends on the integration method. At tt the
+  long-run settings differ from the references by 9.7 to 10.0 uV in band under Gear (5.1 uV under the trapezoidal
+  rule), inside the 13 uV that an 80 dB row allows. At ss_cold they differ by 52 to 53 uV in band under Gear, with
+  a mean offset of -40 uV, and under the trapezoidal rule the long-run run printed 582 "time reversal" errors of
+  `d_cosim`. The long-run settings therefore do not stand at ss_cold, and the row figures there carry an error of
+  that size. The tt base ran before the array was drawn and the ss_cold base before the OTA rework. This is open.
 - `rusage totaltime` printed nothing in batch mode, so `tone` gave no seconds per cycle. The deck calls
   `rusage all`, whose total analysis time the post divides by the cycles.
 
