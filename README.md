@@ -20,9 +20,48 @@ at 3.072 MHz, from 1.62 V to 1.98 V and -40 C to 125 C.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor netlists with the drawn array extracted (C only), from the clean-clone CI run
+`.ci/run` of commit 7bfd902 on 2026-12-25 (8 cores), which ran `signoff run` on `signoff/lightstepdac.toml` and
+`signoff/dac_array.toml` side by side. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
+-40 C) and ff_cold (1.98 V, -40 C), with the kit's high resistors and capacitors at the slow corners and low ones
+at ff_cold. CI repeats every row at every corner, and its figures are in `build/signoff/*/spec/table.md`.
 
-LAYOUT_TEXT
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 85.13 dB | 82.57 dB | 84.26 dB | FF_TONE | FUNCTION_STATUS |
+| Test mode, element error (`test_mode`) | at most 1% | 0.102% | 0.066% | 0.069% | 0.128% | met |
+| Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.077% to 0.113% | | | | met |
+| Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.102% | 0.066% | 0.069% | 0.128% | met (SIGNOFF PASS) |
+| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.4 ns | 134.2 ns | 102.2 ns | 87.7 ns | met |
+| Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | PMD_SH | no value | PMD_FF | PMD_STATUS |
+| Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | PMC_SH | no value | PMC_FF | PMC_STATUS |
+| Filter corner (`filter_step`) | 90 to 110 kHz | 100.2 kHz | 99.9 kHz | 100.5 kHz | 100.3 kHz | met |
+| In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 187.5 | 16.2 | 16.2 | 20.1 | open at tt |
+| Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.164 mW | | | | met |
+| Start-up from either rail (`startup`) | at most 30 us | SU_TT | SU_SH | SU_SC | SU_FF | SU_STATUS |
+| Latched bits against ELEM, 114 cycles (`bit_probe`, project row) | 0 | BP_TT | BP_SH | BP_SC | BP_FF | BP_STATUS |
+| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | DS_TT | DS_SH | DS_SC | DS_FF | DS_STATUS |
+| SNDR, model (`model`) | at least 80 dB | | | | | not built |
+| Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
+| Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |
+
+The drawn array passes DRC in both of the kit's decks and matches its schematic in LVS (`dac_array.toml`, same
+run). The power figure excludes the selector, which runs as RTL in `d_cosim`. The noise figure is an estimate:
+ngspice has no periodic noise analysis and its devices are silent in transient, so `noise` combines the
+held-phase `.noise` result of the larger phase with the sampled kT/C of every switched capacitor, in
+root-sum-square. The `test_mode_mismatch` figures carry the kit's own MIM mismatch (about 0.042% a unit), not the
+0.25% of the plan's budget, which `make budget_mismatch` draws.
+
+The tone is read against the ideal lossy-integrator response to the modulator's own codes: 1024 cycle means
+after 64 cycles of start, offset, gain, pole and code delay fitted, and everything else in the 20 kHz band counted
+as error, with the modulator's in-band quantisation noise (96.6 dB below the tone) taken from a long ideal run.
+Open rows and unbuilt parts are listed, with their figures and causes, in `signoff/pending`, which `make test`
+prints.
+
+The drawn array is one Magic script, `layout/dac_array.tcl`, built from the kit's device generators: 16 unit
+capacitors in a 6 x 6 common-centroid grid with a ring of 20 dummies, each element's negative unit the 180-degree
+image of its positive unit, every unit with the same stub and strap length, and the 64 reference and top-plate
+switches in two tiers above and below the array.
 
 ![dac_array layout](doc/dac_array.png)
 
