@@ -33,14 +33,14 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 | Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.077% to 0.113% | | | | met |
 | Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.102% | 0.066% | 0.069% | 0.128% | met (SIGNOFF PASS) |
 | Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.4 ns | 134.2 ns | 102.2 ns | 87.7 ns | met |
-| Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | PMD_SH | no value | PMD_FF | PMD_STATUS |
-| Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | PMC_SH | no value | PMC_FF | PMC_STATUS |
+| Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | 73.6 | no value | 71.6 | open at ss_cold |
+| Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | 80.2 | no value | 78.7 | open at ss_cold |
 | Filter corner (`filter_step`) | 90 to 110 kHz | 100.2 kHz | 99.9 kHz | 100.5 kHz | 100.3 kHz | met |
 | In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 187.5 | 16.2 | 16.2 | 20.1 | open at tt |
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.164 mW | | | | met |
 | Start-up from either rail (`startup`) | at most 30 us | SU_TT | SU_SH | SU_SC | SU_FF | SU_STATUS |
 | Latched bits against ELEM, 114 cycles (`bit_probe`, project row) | 0 | BP_TT | BP_SH | BP_SC | BP_FF | BP_STATUS |
-| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | DS_TT | DS_SH | DS_SC | DS_FF | DS_STATUS |
+| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 2.19 V | 1.95 V | 2.09 V | 2.30 V | open |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
 | Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
 | Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |

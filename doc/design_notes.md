@@ -197,6 +197,13 @@ and corner that showed them.
   clock devices sit next to the held node, gave no mismatch in 114 cycles, and the tone at ss_cold went from
   22.87 dB to 85.61 dB (`signoff sim tone --corner ss_cold`, 1024-cycle record, whole band). The same run at tt
   reads 87.79 dB.
+- On the merged core (reworked OTA, new clock generator and latch, extracted array) the clean-clone CI run of
+  commit 7bfd902 read the tone at 85.13 dB at tt, 82.57 dB at ss_hot and 84.26 dB at ss_cold over the whole band,
+  settling 87.7 to 134.2 ns and the filter corner 99.9 to 100.5 kHz. The tone ran at 2.2 to 2.5 s a cycle beside the
+  rest of CI, against 1.6 s on the schematic array, and ff_cold ran past its time-out. Two benches of the held
+  phases lost their operating point there: `stability` at ss_cold stopped with its common-mode point out of range
+  (outputs 1.56 V, VCMFB -0.27 V, the false state that the OTA's guesses had cured on the schematic array), and
+  `noise` at tt read 187 uVrms of OTA noise in its phase-2 copy against 13.5 uVrms at ss_hot. Both are open.
 - `startup` at tt and ss_hot gave no value in the signoff run of 2026-12-25, because ngspice's `d_cosim` printed
   two "time reversal in Icarus Shim VPI" errors in each run. The analog solver had stepped back after Icarus had
   advanced. The runs of the first cut, with a trtol of 1, printed none. This is open.
