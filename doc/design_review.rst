@@ -183,13 +183,13 @@ listed in the README.
      - Serious
      - An OTA whose every device keeps vds at or above vdsat over 0.5 to 1.3 V on each output at every corner, with the DR-3 gain kept
      - ``ota_gain`` (least vds - vdsat of every device over the range, every corner); ``function`` at ss_cold
-     - Fixed in the OTA: each cascode has its own folded-input booster and the folding node sits at a resistor reference (0.22 to 0.30 V). ``ota_gain`` reads a least vds - vdsat of 12.6 mV (ss_hot, PMOS cascodes at 1.3 V) to 62.5 mV over the four corners, 92.6 to 99.6 dB of gain and a 1/A change of at most 1.29e-5. ``function`` at ss_cold: CI_SSCOLD.
+     - Fixed in the OTA: each cascode has its own folded-input booster and the folding node sits at a resistor reference (0.22 to 0.30 V). ``ota_gain`` reads a least vds - vdsat of 12.6 mV (ss_hot, PMOS cascodes at 1.3 V) to 62.5 mV over the four corners, 92.6 to 99.6 dB of gain and a 1/A change of at most 1.29e-5. ``function`` at ss_cold: 84.26 dB (extracted array, clean-clone CI run of 7bfd902).
    * - R3-2
      - The booster loops are unchecked and the settling tail at ss_hot (169.6 ns, 40% overshoot) comes from them
      - Serious
      - Booster loops designed for their place and their margins shown; the stability bench adds each booster loop and the main loops at +/-0.4 V a side, lowest margin as the row's figure
      - ``stability`` at every corner; ``settling`` at ss_hot
-     - Fixed for the NMOS boosters (71.6 to 75.2 degrees differential, 78.0 to 80.2 common mode over the four corners, the lowest of every loop and point in ``stability``). ``settling`` at ss_hot CI_SETTLE_SSHOT. The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
+     - Fixed for the NMOS boosters (71.6 to 75.2 degrees differential, 78.0 to 80.2 common mode over the four corners, the lowest of every loop and point in ``stability``). ``settling`` at ss_hot reads 134.2 ns (extracted array, same run). The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
    * - R3-3
      - Whole-core figures moved with solver settings by more than the 80 dB row allows (tt 86.7 against 90.1 dB with the step limit, ss_cold 22.9 dB under Gear against 64.3 dB under the trapezoidal rule), and startup printed time reversals of ``d_cosim``
      - Serious
@@ -213,13 +213,13 @@ listed in the README.
      - Serious
      - Every device of the switch stays within the supply at every corner
      - ``device_stress`` (largest gate-source, gate-drain or drain-source voltage of any MOS in the core), a row of the project's configuration held to 1.98 V
-     - K is held at VDD by XMH while the gate is boosted, and XMD sees at most 2.08 V. ``device_stress`` reads CI_STRESS; open (signoff/pending).
+     - K is held at VDD by XMH while the gate is boosted, and XMD sees at most 2.08 V. ``device_stress`` reads 2.19 V at tt, 1.95 V at ss_hot, 2.09 V at ss_cold and 2.30 V at ff_cold (same run), from stack nodes of the latches and decode coupled below ground; open (signoff/pending).
    * - R3-7
      - CI took 83.5 minutes with ff_cold cut off by its time-out
      - Serious
      - A 1024-cycle tone record read against the ideal response to its codes (R3-4), and the clock generator of R3-5
      - ``tests/test_measure.py``: 1024-cycle records within 1 dB of a 16,448-cycle record with the same distortion, noise and mismatch; CI time and CPU minutes of every bench in the README
-     - The tone bench runs 1089 cycles instead of 2113, and the short-record tests pass within 0.5 dB. CI took CI_TIME on 8 cores, over the 45-minute aim because of the tone at ff_cold (ci_time in signoff/pending).
+     - The tone bench runs 1089 cycles instead of 2113, and the short-record tests pass within 0.5 dB. The clean-clone CI run of 7bfd902 took about two hours on 8 cores, far over the 45-minute aim, because every whole-core run at ff_cold costs about five times tt and the array is now extracted; startup and bit_probe were shortened after it (ci_time in signoff/pending).
    * - R3-8
      - The CMFB block bench loaded VCMFB with 100 fF against about 8 pF of sink gates, so its gain and settling read eight times optimistic
      - Minor

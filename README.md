@@ -28,7 +28,7 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 85.13 dB | 82.57 dB | 84.26 dB | FF_TONE | FUNCTION_STATUS |
+| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 85.13 dB | 82.57 dB | 84.26 dB | time-out | open at ff_cold |
 | Test mode, element error (`test_mode`) | at most 1% | 0.102% | 0.066% | 0.069% | 0.128% | met |
 | Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.077% to 0.113% | | | | met |
 | Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.102% | 0.066% | 0.069% | 0.128% | met (SIGNOFF PASS) |
@@ -38,8 +38,8 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 | Filter corner (`filter_step`) | 90 to 110 kHz | 100.2 kHz | 99.9 kHz | 100.5 kHz | 100.3 kHz | met |
 | In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 187.5 | 16.2 | 16.2 | 20.1 | open at tt |
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.164 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | SU_TT | SU_SH | SU_SC | SU_FF | SU_STATUS |
-| Latched bits against ELEM, 114 cycles (`bit_probe`, project row) | 0 | BP_TT | BP_SH | BP_SC | BP_FF | BP_STATUS |
+| Start-up from either rail (`startup`) | at most 30 us | no value | no value | no value | no value | open |
+| Latched bits against ELEM (`bit_probe`, project row; 114 cycles in that run, 54 now) | 0 | 0 | 0 | 0 | 0 | met |
 | Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 2.19 V | 1.95 V | 2.09 V | 2.30 V | open |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
 | Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
@@ -55,7 +55,9 @@ root-sum-square. The `test_mode_mismatch` figures carry the kit's own MIM mismat
 The tone is read against the ideal lossy-integrator response to the modulator's own codes: 1024 cycle means
 after 64 cycles of start, offset, gain, pole and code delay fitted, and everything else in the 20 kHz band counted
 as error, with the modulator's in-band quantisation noise (96.6 dB below the tone) taken from a long ideal run.
-Open rows and unbuilt parts are listed, with their figures and causes, in `signoff/pending`, which `make test`
+Start-up gives no value because its measure holds the final differential output to 0.4 V within 8 mV, and the
+output settles at 0.412 to 0.414 V: extraction finds about 11.6 fF between the plate wires of each unit, which
+raises the array's full scale by about 3%. Open rows and unbuilt parts are listed, with their figures and causes, in `signoff/pending`, which `make test`
 prints.
 
 The drawn array is one Magic script, `layout/dac_array.tcl`, built from the kit's device generators: 16 unit
@@ -88,7 +90,29 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 | `make budget_mismatch` | test mode with the unit capacitors drawn at the budgeted 0.25%, five fixed seeds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 
-CPU_TEXT
+The clean-clone CI run of 7bfd902 took about two hours on 8 cores, close to CI's limit, which is why two benches
+were shortened after it. Each ngspice run is single-threaded, and the two
+configurations ran side by side, so 8 to 12 runs shared the cores. Minutes of each bench in that run, summed over
+its corners and seeds (the wall time of each run):
+
+| Bench | Minutes | Longest run |
+|---|---|---|
+| `tone` | 127 plus 80 at ff_cold (time-out) | ff_cold, 80 (time-out); ss_cold, 44.9 |
+| `test_mode` | 119.5 | ff_cold, 40.0 |
+| `array_test_mode` (`dac_array.toml`) | 76.0 | ff_cold, 39.6 |
+| `stability` | 69.8 | ss_hot, 28.6 |
+| `startup` | 53.4 at tt, ss_hot and ss_cold, and about 55 at ff_cold | ff_cold, about 55 |
+| `filter_step` | 29.8 | ff_cold, 13.4 |
+| `bit_probe` | 28.3, and as much again for the planted latch fault | ff_cold, 17.4 |
+| `settling` | 27.4 | ff_cold, 10.8 |
+| `device_stress` | 6.1 | ff_cold, 3.7 |
+| `noise` | 5.2 | ss_hot, 1.5 |
+| `power` | 2.8 | tt, 2.8 |
+
+A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and ss_cold with the extracted array beside the rest of CI,
+and about five times that at ff_cold, where the kit's MOS model needs many more Newton iterations at -40 C
+(`cost_probe`). After that run, `startup` went from 200 to 150 cycles and `bit_probe` from 120 to 60, to keep CI
+inside its two hours.
 
 ## Operation
 
