@@ -38,8 +38,8 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 | Filter corner (`filter_step`) | 90 to 110 kHz | 100.2 kHz | 99.9 kHz | 100.5 kHz | 100.3 kHz | met |
 | In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 187.5 | 16.2 | 16.2 | 20.1 | open at tt |
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.164 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | no value | no value | no value | no value | open |
-| Latched bits against ELEM (`bit_probe`, project row; 114 cycles in that run, 54 now) | 0 | 0 | 0 | 0 | 0 | met |
+| Start-up from either rail (`startup`) | at most 30 us | no value | no value | no value | unfinished | open |
+| Latched bits against ELEM (`bit_probe`, project row; 114 cycles in that run, 53 now) | 0 | 0 | 0 | 0 | 0 | met |
 | Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 2.19 V | 1.95 V | 2.09 V | 2.30 V | open |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
 | Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
@@ -55,7 +55,7 @@ root-sum-square. The `test_mode_mismatch` figures carry the kit's own MIM mismat
 The tone is read against the ideal lossy-integrator response to the modulator's own codes: 1024 cycle means
 after 64 cycles of start, offset, gain, pole and code delay fitted, and everything else in the 20 kHz band counted
 as error, with the modulator's in-band quantisation noise (96.6 dB below the tone) taken from a long ideal run.
-Start-up gives no value because its measure holds the final differential output to 0.4 V within 8 mV, and the
+Start-up at ff_cold had not finished when this README was written. At the other corners it gives no value because its measure holds the final differential output to 0.4 V within 8 mV, and the
 output settles at 0.412 to 0.414 V: extraction finds about 11.6 fF between the plate wires of each unit, which
 raises the array's full scale by about 3%. Open rows and unbuilt parts are listed, with their figures and causes, in `signoff/pending`, which `make test`
 prints.
@@ -101,7 +101,7 @@ its corners and seeds (the wall time of each run):
 | `test_mode` | 119.5 | ff_cold, 40.0 |
 | `array_test_mode` (`dac_array.toml`) | 76.0 | ff_cold, 39.6 |
 | `stability` | 69.8 | ss_hot, 28.6 |
-| `startup` | 53.4 at tt, ss_hot and ss_cold, and about 55 at ff_cold | ff_cold, about 55 |
+| `startup` | 53.4 at tt, ss_hot and ss_cold, and over 60 at ff_cold | ff_cold, over 60 |
 | `filter_step` | 29.8 | ff_cold, 13.4 |
 | `bit_probe` | 28.3, and as much again for the planted latch fault | ff_cold, 17.4 |
 | `settling` | 27.4 | ff_cold, 10.8 |
