@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_")
+PERIOD_S = 325.52e-9
+FIRST_EDGE_S = 10e-9
 
 
 class ProbeError(Exception):
@@ -170,6 +172,95 @@ def stress(folder, args):
     report("max_gate_bulk_v", boosted["gate_bulk"])
 
 
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, by linear interpolation."""
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def element_charges(record, skip, before_s=0.3e-9):
+    """Settled plate-voltage error of each element in each cycle, in percent of the reference difference."""
+    time = record["time"]
+    supply = float(np.median(record["vdd"]))
+    half = supply / 2
+    node = "xbench.xcore."
+
+    def at(name, instant):
+        return float(np.interp(instant, time, record[name]))
+
+    # End of each phase: just before its top-plate switch opens
+    ends_1 = crossings(time, record[node + "ph1e"], half, rising=False) - before_s
+    ends_2 = crossings(time, record[node + "ph2e"], half, rising=False) - before_s
+    ends_2 = np.array([next((end for end in ends_2 if end > first), np.nan) for first in ends_1])
+    cycles = [(first, second) for first, second in zip(ends_1[skip:], ends_2[skip:]) if np.isfinite(second)]
+    if len(cycles) < 8:
+        raise ProbeError(f"only {len(cycles)} whole cycles after the first {skip}")
+
+    results = []
+    for element in range(8):
+        bits = []
+        errors = []
+        for first, second in cycles:
+            bit = at(f"{node}xselect.bit{element}", first) > half
+            swing = at("xbench.vrefp", first) - at("xbench.vrefn", first)
+            worst = 0.0
+            for side, summing, high in (("p", "sumn", bit), ("n", "sump", not bit)):
+                top = f"{node}xarray.top_{side}{element}"
+                bottom = f"{node}xarray.bot_{side}{element}"
+                sampled_ref = "xbench.vrefp" if high else "xbench.vrefn"
+                dumped_ref = "xbench.vrefn" if high else "xbench.vrefp"
+                actual = (at(bottom, first) - at(top, first)) - (at(bottom, second) - at(top, second))
+                ideal = (at(sampled_ref, first) - at("xbench.vcmi", first)) - (
+                    at(dumped_ref, second) - at(node + summing, second))
+                worst = max(worst, abs(actual - ideal) / swing * 100)
+            bits.append(bit)
+            errors.append(worst)
+        toggled = [error for index, error in enumerate(errors) if index > 0 and bits[index] != bits[index - 1]]
+        results.append({"element": element, "worst": max(errors), "toggles": len(toggled),
+                         "worst_toggled": max(toggled) if toggled else float("nan")})
+    return results, len(cycles)
+
+
+def latch_gaps(record, start_s):
+    """Time from each latched-bit change to the nearest reference-switch edge, PH1D rising or PH2D falling."""
+    time = record["time"]
+    half = float(np.median(record["vdd"])) / 2
+    rises = crossings(time, record["xbench.xcore.ph1d"], half, rising=True)
+    falls = crossings(time, record["xbench.xcore.ph2d"], half, rising=False)
+    gaps = []
+    for element in range(8):
+        value = record[f"xbench.xcore.xselect.bit{element}"]
+        changes = np.concatenate((crossings(time, value, half, True), crossings(time, value, half, False)))
+        for change in changes[changes > start_s]:
+            after = rises[rises > change]
+            before = falls[falls < change]
+            if after.size == 0 or before.size == 0:
+                continue
+            gaps.append(min(after[0] - change, change - before[-1]))
+    if not gaps:
+        raise ProbeError("no latched bit changed after the start")
+    return gaps
+
+
+def charge(folder, args):
+    path = folder / args.raw
+    print(f"charge: reading {path}", flush=True)
+    record = read_raw(path)
+    results, cycles = element_charges(record, args.skip)
+    print(f"charge: {cycles} cycles after {args.skip} of start", flush=True)
+    for result in results:
+        print(f"charge: element {result['element']} worst {result['worst']:.4f}% of a unit's swing, "
+              f"{result['toggles']} toggles, worst toggled {result['worst_toggled']:.4f}%", flush=True)
+    gaps = latch_gaps(record, FIRST_EDGE_S + args.skip * PERIOD_S)
+    print(f"charge: {len(gaps)} latched-bit changes", flush=True)
+    report("charge_error_max_pct", max(result["worst"] for result in results))
+    report("charge_error_toggled_max_pct", max(result["worst_toggled"] for result in results
+                                               if result["toggles"]))
+    report("latch_to_switch_ns", min(gaps) * 1e9)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="probe", required=True)
@@ -182,6 +273,11 @@ def main(argv=None):
     command.add_argument("--from-s", type=float, default=335.52e-9)
     command.add_argument("--show", type=int, default=10)
     command.set_defaults(handler=stress)
+
+    command = commands.add_parser("charge")
+    command.add_argument("--raw", default="element_charge.raw")
+    command.add_argument("--skip", type=int, default=8)
+    command.set_defaults(handler=charge)
 
     args = parser.parse_args(argv)
     try:

@@ -190,7 +190,7 @@ def main(argv=None):
 
     command = commands.add_parser("tone")
     command.add_argument("--start", type=int, default=64)
-    command.add_argument("--record", type=int, default=1024)
+    command.add_argument("--record", type=int, default=512)
     command.add_argument("--bin", type=int, default=4)
     command.add_argument("--modulator-record", type=int, default=2048)
     command.set_defaults(handler=tone)

@@ -5,7 +5,7 @@
 .include benches/common/long_run.spice
 
 .param period=325.52n
-.param cycles=1089
+.param cycles=577
 
 * supply, clock and reset
 VDD VDD 0 {vdd}

@@ -236,9 +236,10 @@ def test_tone_sndr_of_the_ideal_core_is_its_quantisation():
     assert result["gain"] == pytest.approx(1.0, abs=1e-6)
 
 
-def test_tone_sndr_counts_flat_in_band_error_over_the_whole_band():
+@pytest.mark.parametrize("length", [1024, 512])
+def test_tone_sndr_counts_flat_in_band_error_over_the_whole_band(length):
     codes, means = core_record(1100)
-    record = means[64:1088]
+    record = means[64:64 + length]
     error_rms = 30e-6
     rng = np.random.default_rng(11)
     # Spread the error evenly over the record's own in-band bins, the tone's bin left out
@@ -252,18 +253,19 @@ def test_tone_sndr_counts_flat_in_band_error_over_the_whole_band():
     signal = 0.5 * (0.8 * 10 ** (-3 / 20)) ** 2
     quantisation = 10 ** (-result["quantisation_db"] / 10)
     expected = -10 * math.log10(quantisation + error_rms ** 2 / signal)
-    print(f"flat error: read {result['sndr_db']:.2f} dB, expected {expected:.2f} dB")
+    print(f"flat error over {length} cycles: read {result['sndr_db']:.2f} dB, expected {expected:.2f} dB")
     assert result["sndr_db"] == pytest.approx(expected, abs=0.5)
     assert result["error_uvrms"] == pytest.approx(1e6 * error_rms, rel=0.06)
 
 
+@pytest.mark.parametrize("length", [1024, 512])
 @pytest.mark.parametrize("start", [64, 2000, 6000])
-def test_short_record_reads_the_long_one(start):
+def test_short_record_reads_the_long_one(start, length):
     impairments = dict(sigma=0.0025, hd3_db=-85, noise_uv=20)
     codes, means = core_record(16448 + 64, **impairments)
     long_result = measure.tone_sndr(means[64:16448 + 64], codes, 64, TONE_BIN, TONE_RECORD)
-    short_result = measure.tone_sndr(means[start:start + 1024], codes, start, TONE_BIN, TONE_RECORD)
-    print(f"start {start}: short {short_result['sndr_db']:.2f} dB, long {long_result['sndr_db']:.2f} dB")
+    short_result = measure.tone_sndr(means[start:start + length], codes, start, TONE_BIN, TONE_RECORD)
+    print(f"{length} cycles from {start}: short {short_result['sndr_db']:.2f} dB, long {long_result['sndr_db']:.2f} dB")
     assert short_result["sndr_db"] == pytest.approx(long_result["sndr_db"], abs=1.0)
 
 

@@ -220,5 +220,14 @@ and corner that showed them.
 - Extraction finds about 11.6 fF between each unit's own top and bottom plates, 4.6% of a unit, equal in every
   unit to within 0.8 fF an element. The element charge in `array_charge` is 2.7% above the schematic's, which moves
   the full scale and not the match (element_match 0.075% to 0.089% over the four corners).
+- That capacitance is not in the wiring. A lone kit MIM cell of 11.03 um, drawn by the kit's generator with no
+  wire and extracted with the kit's Magic rules, gives 11.43 fF between its own terminals beside the device
+  (Magic 8.3.629, build/prof, 2026-12-25). This is metal 4 over metal 3 across the MIM area (121.7 um2 at 57.6
+  aF/um2 is 7.0 fF) plus the side terms. The kit's extraction style orders the MIM plane cap1 after metal 5, so
+  the top plate does not shield metal 4 from metal 3, while the MIM model already holds the capacitance between
+  the plates. The extracted array therefore reads about 3% above its true full scale (tone fits a gain of 1.031 to
+  1.036), and `startup` on it settles at 0.412 to 0.414 V, outside the 0.4 V +/- 8 mV that the start-up check
+  holds it to. The array is not trimmed to the double count. The row stays open as a tool item, with `startup` on
+  the schematic array standing in.
 - `array_switches` read its switch on-resistance from the array's own devices, which extraction renumbers. It now
   reads kit switches of the array's sizes at the same node voltages, beside the extracted array.
