@@ -36,6 +36,8 @@ Vload2 LOAD2 0 dc 0 ac 1
 Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VCMI2
 + xcore2.xfeedback.xsap2.ct VCM2 xcore2.xfeedback.xsan2.ct VCM2
 + xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 0 0 held_dc_paths
+Xlatch2 VDD 0 xcore2.xselect.elem0_x xcore2.xselect.elem1_x xcore2.xselect.elem2_x xcore2.xselect.elem3_x
++ xcore2.xselect.elem4_x xcore2.xselect.elem5_x xcore2.xselect.elem6_x xcore2.xselect.elem7_x held_latches
 
 * absolute temperature for kT
 Btemp TEMPK 0 V = temper + 273.15
@@ -44,8 +46,6 @@ Btemp TEMPK 0 V = temper + 273.15
 * The drawn array is simulated as extracted, whose devices are renumbered, so its own units can't be probed by name.
 XCU 0 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-.nodeset v(xcore2.xselect.bit0)={vdd} v(xcore2.xselect.bit1)={vdd} v(xcore2.xselect.bit2)={vdd} v(xcore2.xselect.bit3)={vdd}
-.nodeset v(xcore2.xselect.bit4)=0 v(xcore2.xselect.bit5)=0 v(xcore2.xselect.bit6)=0 v(xcore2.xselect.bit7)=0
 .nodeset v(xcore1.vbp)={vdd-1.17} v(xcore1.vbpc)={vdd-1.3} v(xcore1.vbn)=0.72 v(xcore1.vbnc)=1.02
 .nodeset v(xcore2.vbp)={vdd-1.17} v(xcore2.vbpc)={vdd-1.3} v(xcore2.vbn)=0.72 v(xcore2.vbnc)=1.02
 .nodeset v(xcore1.vcmfb)=0.72 v(xcore2.vcmfb)=0.72
@@ -64,8 +64,15 @@ let wrong = wrong + (abs(v(outp1) - 0.9) gt 0.05) + (abs(v(outn1) - 0.9) gt 0.05
 let wrong = wrong + (abs(v(outp2) - 0.9) gt 0.05) + (abs(v(outn2) - 0.9) gt 0.05)
 let wrong = wrong + (abs(v(xcore1.sump) - 0.4) gt 0.05) + (abs(v(xcore1.sumn) - 0.4) gt 0.05)
 let wrong = wrong + (abs(v(xcore2.sump) - 0.4) gt 0.05) + (abs(v(xcore2.sumn) - 0.4) gt 0.05)
+foreach k 0 1 2 3
+  let wrong = wrong + (v(xcore2.xselect.bit{$k}) lt 0.9 * vddv) + (v(xcore1.xselect.bit{$k}) lt 0.9 * vddv)
+end
+foreach k 4 5 6 7
+  let wrong = wrong + (v(xcore2.xselect.bit{$k}) gt 0.1 * vddv) + (v(xcore1.xselect.bit{$k}) gt 0.1 * vddv)
+end
 echo op outputs $&v(outp1) $&v(outn1) / $&v(outp2) $&v(outn2)
 echo op summing nodes $&v(xcore1.sump) $&v(xcore1.sumn) / $&v(xcore2.sump) $&v(xcore2.sumn)
+echo op held bits $&v(xcore2.xselect.bit0) $&v(xcore2.xselect.bit3) $&v(xcore2.xselect.bit4) $&v(xcore2.xselect.bit7)
 set opok = 0
 if wrong eq 0
   set opok = 1
@@ -75,6 +82,34 @@ if $opok = 0
   quit 1
 end
 let kt = 1.380649e-23 * v(tempk)
+
+* device voltages that pin down the held state: both OTAs, their bias ends and the phase-2 copy's latches
+* Each noise analysis solves the operating point again, so each one is checked against this one.
+set held_probes = ( m.xcore1.xota.xmsbp.msky130_fd_pr__nfet_01v8[vds] m.xcore1.xota.xmsbn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xota.xmcnp.msky130_fd_pr__nfet_01v8[vds] m.xcore1.xota.xmcnn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xota.xmcnp.msky130_fd_pr__nfet_01v8[vgs] m.xcore1.xota.xmcnn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore1.xota.xmcpp.msky130_fd_pr__pfet_01v8[vgs] m.xcore1.xota.xmcpn.msky130_fd_pr__pfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore1.xota.xmtopp.msky130_fd_pr__pfet_01v8[vds] m.xcore1.xota.xmtopn.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xota.xmscp.msky130_fd_pr__nfet_01v8[vgs] m.xcore1.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] )
+set held_probes = ( $held_probes m.xcore1.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vgs] m.xcore1.xota.xmtail.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xbias.xmbcms.msky130_fd_pr__nfet_01v8[vgs] m.xcore1.xbias.xmps.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmsbp.msky130_fd_pr__nfet_01v8[vds] m.xcore2.xota.xmsbn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmcnp.msky130_fd_pr__nfet_01v8[vds] m.xcore2.xota.xmcnn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmcnp.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xota.xmcnn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xota.xmcpp.msky130_fd_pr__pfet_01v8[vgs] m.xcore2.xota.xmcpn.msky130_fd_pr__pfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xota.xmtopp.msky130_fd_pr__pfet_01v8[vds] m.xcore2.xota.xmtopn.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmscp.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] )
+set held_probes = ( $held_probes m.xcore2.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vgs] m.xcore2.xota.xmtail.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xbias.xmbcms.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xbias.xmps.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml0bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml1bn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml2bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml3bn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml4bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml5bn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml6bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml7bn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_ref = ( )
+foreach probe $held_probes
+  let q = @{$probe}
+  set held_ref = ( $held_ref "$&q" )
+end
 
 * switched capacitances as built: unit elements, Cd and CI of each side
 let cu_sum = 16 * @c.xcu.c1[capacitance]
@@ -102,10 +137,28 @@ set cd_value = "$&cd"
 set ci_value = "$&ci"
 
 * OTA and network noise, each phase held, V(OUTP,OUTN) over 10 Hz to 20 kHz
-noise v(outp1,outn1) vload1 dec 20 10 20k
-set ota_ph1 = "$&onoise_total"
-noise v(outp2,outn2) vload2 dec 20 10 20k
-set ota_ph2 = "$&onoise_total"
+set ota_values = ( )
+foreach copy 1 2
+  noise v(outp{$copy},outn{$copy}) vload{$copy} dec 20 10 20k
+  set ota_values = ( $ota_values "$&onoise_total" )
+
+  * operating point of this analysis against the checked one
+  let n = 0
+  let moved = 0
+  foreach probe $held_probes
+    let n = n + 1
+    set j = "$&n"
+    let q = @{$probe}
+    let moved = moved + (abs(q - $held_ref[$j]) gt 0.01)
+  end
+  if moved ne 0
+    echo error: noise of copy $copy solved another operating point, $&moved device voltages moved
+    quit 1
+  end
+  echo noise of copy $copy: $&n device voltages as checked
+end
+set ota_ph1 = $ota_values[1]
+set ota_ph2 = $ota_values[2]
 setplot const
 let ota_ph1 = $ota_ph1
 let ota_ph2 = $ota_ph2

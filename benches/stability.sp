@@ -35,6 +35,8 @@ Cload_n2 OUTN2 0 5p
 Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VCMI2
 + xcore2.xfeedback.xsap2.ct VCM2 xcore2.xfeedback.xsan2.ct VCM2
 + xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 VOD VSUM held_dc_paths
+Xlatch2 VDD 0 xcore2.xselect.elem0_x xcore2.xselect.elem1_x xcore2.xselect.elem2_x xcore2.xselect.elem3_x
++ xcore2.xselect.elem4_x xcore2.xselect.elem5_x xcore2.xselect.elem6_x xcore2.xselect.elem7_x held_latches
 
 * current injection beside each break source of dac_core and of the OTA's boosters (Tian's method)
 * Each source pushes current into the node on the load side of its break.
@@ -51,11 +53,8 @@ Ibp_n1 0 xcore1.xota.gcn dc 0 ac 0
 Ibp_p2 0 xcore2.xota.gcp dc 0 ac 0
 Ibp_n2 0 xcore2.xota.gcn dc 0 ac 0
 
-* latched bits of the phase 2 copy, which holds them without an input, and guesses for the bias, VCMFB and
-* OTA internals, without which the operating point at ss_cold lands in a false state
+* guesses for the bias, VCMFB and OTA internals
 * Outputs and summing nodes get no guess, because they move with the operating point.
-.nodeset v(xcore2.xselect.bit0)={vdd} v(xcore2.xselect.bit1)={vdd} v(xcore2.xselect.bit2)={vdd} v(xcore2.xselect.bit3)={vdd}
-.nodeset v(xcore2.xselect.bit4)=0 v(xcore2.xselect.bit5)=0 v(xcore2.xselect.bit6)=0 v(xcore2.xselect.bit7)=0
 .nodeset v(xcore1.vbp)={vdd-1.17} v(xcore1.vbpc)={vdd-1.3} v(xcore1.vbn)=0.72 v(xcore1.vbnc)=1.02
 .nodeset v(xcore2.vbp)={vdd-1.17} v(xcore2.vbpc)={vdd-1.3} v(xcore2.vbn)=0.72 v(xcore2.vbnc)=1.02
 .nodeset v(xcore1.vcmfb)=0.72 v(xcore2.vcmfb)=0.72
@@ -81,6 +80,28 @@ set node_p1 = ( outp1 xcore1.xota.gbp xcore1.xota.gcp )
 set node_n1 = ( outn1 xcore1.xota.gbn xcore1.xota.gcn )
 set node_p2 = ( outp2 xcore2.xota.gbp xcore2.xota.gcp )
 set node_n2 = ( outn2 xcore2.xota.gbn xcore2.xota.gcn )
+
+* device voltages that pin down the held state: both OTAs, their bias ends and the phase-2 copy's latches
+set held_probes = ( m.xcore1.xota.xmsbp.msky130_fd_pr__nfet_01v8[vds] m.xcore1.xota.xmsbn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xota.xmcnp.msky130_fd_pr__nfet_01v8[vds] m.xcore1.xota.xmcnn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xota.xmcnp.msky130_fd_pr__nfet_01v8[vgs] m.xcore1.xota.xmcnn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore1.xota.xmcpp.msky130_fd_pr__pfet_01v8[vgs] m.xcore1.xota.xmcpn.msky130_fd_pr__pfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore1.xota.xmtopp.msky130_fd_pr__pfet_01v8[vds] m.xcore1.xota.xmtopn.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xota.xmscp.msky130_fd_pr__nfet_01v8[vgs] m.xcore1.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] )
+set held_probes = ( $held_probes m.xcore1.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vgs] m.xcore1.xota.xmtail.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore1.xbias.xmbcms.msky130_fd_pr__nfet_01v8[vgs] m.xcore1.xbias.xmps.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmsbp.msky130_fd_pr__nfet_01v8[vds] m.xcore2.xota.xmsbn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmcnp.msky130_fd_pr__nfet_01v8[vds] m.xcore2.xota.xmcnn.msky130_fd_pr__nfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmcnp.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xota.xmcnn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xota.xmcpp.msky130_fd_pr__pfet_01v8[vgs] m.xcore2.xota.xmcpn.msky130_fd_pr__pfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xota.xmtopp.msky130_fd_pr__pfet_01v8[vds] m.xcore2.xota.xmtopn.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xota.xmscp.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vgs] )
+set held_probes = ( $held_probes m.xcore2.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vgs] m.xcore2.xota.xmtail.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xbias.xmbcms.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xbias.xmps.msky130_fd_pr__pfet_01v8[vds] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml0bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml1bn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml2bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml3bn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml4bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml5bn.msky130_fd_pr__nfet_01v8[vgs] )
+set held_probes = ( $held_probes m.xcore2.xselect.xml6bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml7bn.msky130_fd_pr__nfet_01v8[vgs] )
 
 * operating points: common mode, outputs at +0.4 V and -0.4 V a side, and +0.4 V a side with the summing
 * nodes at the common mode of a full-scale phase-2 kick (one node 0.31 V up)
@@ -115,13 +136,27 @@ foreach pt 1 2 3 4
   let vsumcm = 0.4 + $vsum
   let wrong = wrong + (abs((v(xcore1.sump) + v(xcore1.sumn)) / 2 - vsumcm) gt 0.02)
   let wrong = wrong + (abs((v(xcore2.sump) + v(xcore2.sumn)) / 2 - vsumcm) gt 0.02)
+  foreach k 0 1 2 3
+    let wrong = wrong + (v(xcore2.xselect.bit{$k}) lt 0.9 * vddv) + (v(xcore1.xselect.bit{$k}) lt 0.9 * vddv)
+  end
+  foreach k 4 5 6 7
+    let wrong = wrong + (v(xcore2.xselect.bit{$k}) gt 0.1 * vddv) + (v(xcore1.xselect.bit{$k}) gt 0.1 * vddv)
+  end
   echo point $point: outputs $&v(outp1) $&v(outn1) / $&v(outp2) $&v(outn2)
   echo point $point: summing nodes $&v(xcore1.sump) $&v(xcore1.sumn) / $&v(xcore2.sump) $&v(xcore2.sumn)
   echo point $point: vcmfb $&v(xcore1.vcmfb) / $&v(xcore2.vcmfb), vbcm $&v(xcore1.vbcm) / $&v(xcore2.vbcm)
   echo point $point: fold $&v(xcore1.xota.foldp) $&v(xcore1.xota.foldn), top $&v(xcore1.xota.topp) $&v(xcore1.xota.topn)
+  echo point $point: held bits $&v(xcore2.xselect.bit0) $&v(xcore2.xselect.bit3) $&v(xcore2.xselect.bit4) $&v(xcore2.xselect.bit7)
   if wrong ne 0
     echo error: operating point $point out of range
     quit 1
+  end
+
+  * Every ac solves the operating point again, so each one is checked against this one by its devices.
+  set held_ref = ( )
+  foreach probe $held_probes
+    let q = @{$probe}
+    set held_ref = ( $held_ref "$&q" )
   end
 
   foreach g 1 2 3
@@ -142,31 +177,47 @@ foreach pt 1 2 3 4
     * differential then common-mode injection, each by voltage and then by current
     set acruns = ( )
     foreach nphase 180 0
-      alter @{$vp1}[acmag] = 1
-      alter @{$vn1}[acmag] = 1
-      alter @{$vn1}[acphase] = $nphase
-      alter @{$vp2}[acmag] = 1
-      alter @{$vn2}[acmag] = 1
-      alter @{$vn2}[acphase] = $nphase
-      ac dec 20 1 1g
-      set acruns = ( $acruns $curplot )
-      alter @{$vp1}[acmag] = 0
-      alter @{$vn1}[acmag] = 0
-      alter @{$vp2}[acmag] = 0
-      alter @{$vn2}[acmag] = 0
-      alter @{$ip1}[acmag] = 1
-      alter @{$in1}[acmag] = 1
-      alter @{$in1}[acphase] = $nphase
-      alter @{$ip2}[acmag] = 1
-      alter @{$in2}[acmag] = 1
-      alter @{$in2}[acphase] = $nphase
-      ac dec 20 1 1g
-      set acruns = ( $acruns $curplot )
-      alter @{$ip1}[acmag] = 0
-      alter @{$in1}[acmag] = 0
-      alter @{$ip2}[acmag] = 0
-      alter @{$in2}[acmag] = 0
+      foreach kind 1 2
+        if $kind = 1
+          set sp1 = $vp1
+          set sn1 = $vn1
+          set sp2 = $vp2
+          set sn2 = $vn2
+        else
+          set sp1 = $ip1
+          set sn1 = $in1
+          set sp2 = $ip2
+          set sn2 = $in2
+        end
+        alter @{$sp1}[acmag] = 1
+        alter @{$sn1}[acmag] = 1
+        alter @{$sn1}[acphase] = $nphase
+        alter @{$sp2}[acmag] = 1
+        alter @{$sn2}[acmag] = 1
+        alter @{$sn2}[acphase] = $nphase
+        ac dec 20 1 1g
+        set acruns = ( $acruns $curplot )
+        alter @{$sp1}[acmag] = 0
+        alter @{$sn1}[acmag] = 0
+        alter @{$sp2}[acmag] = 0
+        alter @{$sn2}[acmag] = 0
+
+        * operating point of this ac against the checked one
+        let n = 0
+        let moved = 0
+        foreach probe $held_probes
+          let n = n + 1
+          set j = "$&n"
+          let q = @{$probe}
+          let moved = moved + (abs(q - $held_ref[$j]) gt 0.01)
+        end
+        if moved ne 0
+          echo error: ac at point $point solved another operating point, $&moved device voltages moved
+          quit 1
+        end
+      end
     end
+    echo point $point: every ac of the $group loops found the checked operating point
     set pdv = $acruns[1]
     set pdi = $acruns[2]
     set pcv = $acruns[3]

@@ -12,6 +12,22 @@ Xb6 VBENCH VSS VSS ELEM6 bench_buffer
 Xb7 VBENCH VSS VSS ELEM7 bench_buffer
 .ends held_elements
 
+* latch nodes of a core held in phase 2, holding the bits of held_elements
+* A latch with its clock held is a pair of inverters with a third DC solution at their trip point, and the
+* solver found that one with every bit near VDD / 2 whatever the nodesets asked for. 1 kOhm from the held
+* level on each input-side node outweighs the hold stage (at most about 0.15 mA), so the held state is the
+* only solution, and the resistor carries nothing there.
+.subckt held_latches VDD VSS X0 X1 X2 X3 X4 X5 X6 X7
+R0 X0 VSS 1k noisy=0
+R1 X1 VSS 1k noisy=0
+R2 X2 VSS 1k noisy=0
+R3 X3 VSS 1k noisy=0
+R4 X4 VDD 1k noisy=0
+R5 X5 VDD 1k noisy=0
+R6 X6 VDD 1k noisy=0
+R7 X7 VDD 1k noisy=0
+.ends held_latches
+
 * DC paths of a core held in one phase
 * With the switches held, the summing nodes and VCMFB reach the rest of the circuit only through capacitors,
 * and the junctions of the off switches on them leak (hundreds of pA at 125 C). Each gets a servo that sets

@@ -151,6 +151,30 @@ and corner that showed them.
   a mean offset of -40 uV, and under the trapezoidal rule the long-run run printed 582 "time reversal" errors of
   `d_cosim`. The long-run settings therefore do not stand at ss_cold, and the row figures there carry an error of
   that size. The tt base ran before the array was drawn and the ss_cold base before the OTA rework. This is open.
+- `noise` at tt (125 C) read 187.5 uVrms, 187 uVrms of it OTA noise of the phase-2 copy. That copy holds its
+  element bits in the plate-select latches with PH1 low, where each latch is two inverters in a loop, which also
+  has a DC solution at the inverters' trip point. Gmin stepping found that one, with every bit at 0.92 V whatever
+  the `.nodeset` values asked for, and the bench's check never looked at the bits. The latches' gain at that
+  point put their noise on the select lines. The real circuit never sits there, because each bit is written in
+  phase 1. The held fixture now ties each latch's input-side node (`elemK_x`) to its held level through 1 kOhm
+  (`held_latches` in `benches/common/loop_fixtures.spice`). That outweighs the hold stage, so the held state is
+  the only solution, and it carries no current there. Both held benches also check the bits in the operating
+  point, and because every `ac` and `noise` analysis solves the operating point again, each one reads 40 device
+  voltages back (both OTAs, their bias ends and the latches) and fails if any of them moved by more than 10 mV.
+  At 125 C the bench now reads:
+
+  | Corner | OTA, phase 1 | OTA, phase 2 | kT/C | Total |
+  |---|---|---|---|---|
+  | tt | 11.81 uVrms | 14.91 uVrms | 9.52 uVrms | 17.69 uVrms |
+  | ss_hot | 10.72 uVrms | 13.54 uVrms | 8.94 uVrms | 16.23 uVrms |
+  | ff_cold | 13.79 uVrms | 17.38 uVrms | 10.18 uVrms | 20.15 uVrms |
+- `stability` at ss_cold still has no figure. Dynamic and true gmin stepping and source stepping all fail, and
+  ngspice falls back to a transient operating point, which ends with both copies far from any DC solution
+  (outputs 1.55 to 1.59 V, summing nodes 0.85 to 0.94 V, VCMFB -0.27 and -0.20 V), because the held paths on the
+  summing nodes and VCMFB have time constants of milliseconds. The bench's check stops it there. The latch fixture
+  did not change this (the bits now read 1.62 V and 2 nV), and neither did guesses for the outputs and summing
+  nodes set for each point (tried at the common-mode point, where the run stops, and not kept). Note that source stepping cannot work on these decks as they stand, because
+  `bench_references` and the IBIAS source are behavioural sources, which ngspice does not scale. This is open.
 - `rusage totaltime` printed nothing in batch mode, so `tone` gave no seconds per cycle. The deck calls
   `rusage all`, whose total analysis time the post divides by the cycles.
 
@@ -203,7 +227,8 @@ and corner that showed them.
   rest of CI, against 1.6 s on the schematic array, and ff_cold ran past its time-out. Two benches of the held
   phases lost their operating point there: `stability` at ss_cold stopped with its common-mode point out of range
   (outputs 1.56 V, VCMFB -0.27 V, the false state that the OTA's guesses had cured on the schematic array), and
-  `noise` at tt read 187 uVrms of OTA noise in its phase-2 copy against 13.5 uVrms at ss_hot. Both are open.
+  `noise` at tt read 187 uVrms of OTA noise in its phase-2 copy against 13.5 uVrms at ss_hot. Both are covered
+  under Benches and measurements.
 - `startup` at tt and ss_hot gave no value in the signoff run of 2026-12-25, because ngspice's `d_cosim` printed
   two "time reversal in Icarus Shim VPI" errors in each run. The analog solver had stepped back after Icarus had
   advanced. The runs of the first cut, with a trtol of 1, printed none. This is open.
