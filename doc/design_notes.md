@@ -175,8 +175,9 @@ and corner that showed them.
   (outputs 1.55 to 1.59 V, summing nodes 0.85 to 0.94 V, VCMFB -0.27 and -0.20 V), because the held paths on the
   summing nodes and VCMFB have time constants of milliseconds. The bench's check stops it there. The latch fixture
   did not change this (the bits now read 1.62 V and 2 nV), and neither did guesses for the outputs and summing
-  nodes set for each point (tried at the common-mode point, where the run stops, and not kept). Note that source stepping cannot work on these decks as they stand, because
-  `bench_references` and the IBIAS source are behavioural sources, which ngspice does not scale. This is open.
+  nodes set for each point (tried at the common-mode point, where the run stops, and not kept). Note that
+  `bench_references` and the IBIAS source are behavioural sources, which ngspice's source stepping is not known
+  to scale, so that stepping may start with the references up and the supply at zero. Not checked, and open.
 - `rusage totaltime` printed nothing in batch mode, so `tone` gave no seconds per cycle. The deck calls
   `rusage all`, whose total analysis time the post divides by the cycles.
 
