@@ -217,9 +217,9 @@ listed in the README.
    * - R3-7
      - CI took 83.5 minutes with ff_cold cut off by its time-out
      - Serious
-     - A 1024-cycle tone record read against the ideal response to its codes (R3-4), and the clock generator of R3-5
-     - ``tests/test_measure.py``: 1024-cycle records within 1 dB of a 16,448-cycle record with the same distortion, noise and mismatch; CI time and CPU minutes of every bench in the README
-     - The tone bench runs 1089 cycles instead of 2113, and the short-record tests pass within 0.5 dB. The clean-clone CI run of 7bfd902 took about two hours on 8 cores, far over the 45-minute aim, because every whole-core run at ff_cold costs about five times tt and the array is now extracted; startup and bit_probe were shortened after it (ci_time in signoff/pending).
+     - A short tone record read against the ideal response to its codes (R3-4), and the clock generator of R3-5
+     - ``tests/test_measure.py``: 1024-cycle and 512-cycle records within 1 dB of a 16,448-cycle record with the same distortion, noise and mismatch; CI time and CPU minutes of every bench in the README
+     - The tone bench runs 577 cycles (512 read after 64) instead of 2113, and the short-record tests pass within 0.45 dB for both lengths (pytest). CI still takes far over the 45-minute aim, because every whole-core run at ff_cold costs about five times tt (ci_time in signoff/pending).
    * - R3-8
      - The CMFB block bench loaded VCMFB with 100 fF against about 8 pF of sink gates, so its gain and settling read eight times optimistic
      - Minor
@@ -242,5 +242,5 @@ listed in the README.
      - At ss_cold the tone's error followed element switching, not output swing (22.9 dB under Gear)
      - Serious
      - The bit latch became two clocked inverters, so ELEM drives only gates and its edges in phase 2 cannot reach the held node; the transmission-gate latch had let bits follow ELEM during phase 2
-     - ``bit_probe`` (latched bits against ELEM every cycle, a row of the project's configuration at every corner); ``function`` at ss_cold; ``make convergence`` (both methods at ss_cold)
-     - Fixed: bit_probe found 12 wrong cycles in 114 at ss_cold before and none after; tone at ss_cold 85.61 dB (was 22.87 dB).
+     - ``bit_probe`` (latched bits against ELEM every cycle, a row of the project's configuration at every corner); ``element_charge`` (each element's settled plate charge and the latch-to-switch time with ELEM from the selector through the core's own path, every corner); ``function`` at ss_cold; ``make convergence`` (both methods at ss_cold)
+     - Fixed: bit_probe found 12 wrong cycles in 114 at ss_cold before and none after; tone at ss_cold 85.61 dB (was 22.87 dB). ``element_charge`` (31 cycles after 8, extracted array, signoff sim runs of 2026-12-25) reads a largest charge error of 0.059% of a unit's swing at tt, 0.086% at ss_hot, 0.028% at ss_cold and 0.021% at ff_cold, the same in every element and no larger in the cycles where an element toggles, and at least 1.1 ns (ff_cold) to 2.3 ns between a latched bit's change and the nearest reference-switch edge.

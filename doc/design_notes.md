@@ -79,6 +79,14 @@ and corner that showed them.
   5,732 iterations at -40 C against 2,217 at 27 C. Fast edges on lightly loaded nodes cost the kit's MOS model many
   Newton steps at -40 C, spread over the whole core. The tone at ff_cold still exceeds its time-out.
 
+- `element_charge` drives ELEM from the selector RTL through the bench buffers, bit latches and decode of the
+  whole core, as the tone does, and reads each element's plate voltages just before PH1E and PH2E fall. The
+  charge it moves into the summing node is held against the reference, VCMI and summing-node voltages at the same
+  instants. Over 31 cycles after 8 of start (extracted array, 2026-12-25) the largest error is 0.059% of a unit's
+  swing at tt, 0.086% at ss_hot, 0.028% at ss_cold and 0.021% at ff_cold. It is the same in all eight elements
+  and no larger in the cycles where an element toggles, so it is a common gain term and not the R3-11 signature.
+  A latched bit changes at least 1.1 ns (ff_cold) to 2.3 ns away from the nearest PH1D rise or PH2D fall.
+
 ## Feedback network, bootstrapped switch and CMFB
 
 - CI built from 14 plates of 29.32 um moved Cd/CI by +1.2% at the capacitance corners, because the kit's MIM edge
