@@ -79,6 +79,47 @@ and corner that showed them.
   5,732 iterations at -40 C against 2,217 at 27 C. Fast edges on lightly loaded nodes cost the kit's MOS model many
   Newton steps at -40 C, spread over the whole core. The tone at ff_cold still exceeds its time-out.
 
+## Plate-select logic
+
+Each element bit is held by a latch of two clocked inverters, transparent while PH1 is high, so ELEM drives only
+gates. Two AOI22 gates decode the bit with PH1D and PH2D into SELPB and SELNB, and an inverter on each gives SELP
+and SELN.
+
+- `device_stress` missed 1.98 V at tt, ss_cold and ff_cold, with the latch and decode stacks on top at every
+  corner. Inner stack nodes floated at a rail while their stack was open, and the next gate edge dumped its
+  channel charge on them (li_p at 2.21 V and lh_n at -0.44 V at tt). Every inner stack node now has a path to a
+  driven node for the whole cycle.
+- In the input stage, a device gated by ph1_b holds li_n at VSS and one gated by ph1_d holds li_p at VDD while the
+  latch holds, so the ELEM edges of phase 2 meet held nodes. ph1_d is PH1 again after two local inverters, which
+  lets the li_p tie go only after XMLnIP2 has turned on.
+- In the hold stage, the clock devices now sit at the rail and the bit devices next to elem_x. Devices gated by
+  bit_b tie lh_n to VSS while the bit is low and lh_p to VDD while it is high. The logic is unchanged because bit
+  and bit_b are never high together, and bit stays still while the latch holds.
+- Each NMOS decode stack has a 0.42 um PMOS beside its phase device, which makes the stack node the inverse of that
+  phase. Through the bit device it can only pull a select high, and a select is always high while that phase is
+  low.
+- A tie gated by bit_b would also keep the decode logic, but while a bit rises, bit and bit_b overlap by one
+  inverter delay and would pull SELPB low inside the non-overlap gap. The phase-gated PMOS has no such window.
+
+| Corner | Before (V) | After (V) | Worst device after | Worst plate-select device after |
+|---|---|---|---|---|
+| tt | 2.186 | 1.883 | xfeedback.xsan2.xmg gd | 1.874 V, xml?hn1 gs |
+| ss_hot | 1.955 | 1.682 | xfeedback.xsan1.xmd gd | 1.673 V, xml6bp gd |
+| ss_cold | 2.085 | 1.722 | xcmfb.xsxp1.xps gd | 1.706 V, xma?nna2 gd |
+| ff_cold | 2.304 | 2.114 | xfeedback.xsan1.xmd gd | 2.099 V, xms0pp gd |
+
+Each figure is one `signoff sim device_stress` run at that corner, before and after the change.
+
+- At ff_cold the limit equals the supply, so any node pushed past a rail fails it. Every plate-select node now
+  stays within 0.1 V of the rails there. The worst pair is SELP0 at 2.047 V and SELPB0 at -0.052 V at the end of
+  the PH1D rising edge, on driven lines rather than floating ones. Outside the block, the bootstrapped Cd switches
+  (2.11 V), the CMFB switches (2.08 V), the clock generator (2.03 V) and the bench's own kit buffers (2.09 V in the
+  CLKD sense buffer) exceed 1.98 V too, so the row stays open at ff_cold.
+- The bit latches still hold. `bit_probe` finds no bit error in 53 checked cycles at tt and at ss_cold.
+- The ties barely move the solver cost. A 10-cycle `cost_probe` needs 59,909 Newton iterations at ff_cold against
+  58,696 before, and 10,610 at tt against 11,165, so the kicked stack nodes were not the reason for the fivefold
+  cost at ff_cold.
+
 ## Feedback network, bootstrapped switch and CMFB
 
 - CI built from 14 plates of 29.32 um moved Cd/CI by +1.2% at the capacitance corners, because the kit's MIM edge
@@ -95,7 +136,8 @@ and corner that showed them.
   while the phase device above it was off. The phase devices now sit at the rail, and the figure fell to 2.31 V at
   ff_cold, now in the hold stage of the new bit latch and still in the decode stacks, where falling gates couple
   floating stack nodes about 0.33 V below ground for well under a nanosecond. The bootstrapped Cd switches' gate
-  to drain voltage also exceeds the supply at turn-on while OUT is well below IN. The row is open.
+  to drain voltage also exceeds the supply at turn-on while OUT is well below IN. The plate-select part is
+  closed under Plate-select logic, and the row stays open at ff_cold.
 
 ## Benches and measurements
 
