@@ -115,7 +115,10 @@ Each figure is one `signoff sim device_stress` run at that corner, before and af
   the PH1D rising edge, on driven lines rather than floating ones. Outside the block, the bootstrapped Cd switches
   (2.11 V), the CMFB switches (2.08 V), the clock generator (2.03 V) and the bench's own kit buffers (2.09 V in the
   CLKD sense buffer) exceed 1.98 V too, so the row stays open at ff_cold.
-- The bit latches still hold. `bit_probe` finds no bit error in 53 checked cycles at tt and at ss_cold.
+- The bit latches still hold. `bit_probe` finds no bit error in 53 checked cycles at tt and at ss_cold, and the
+  tone at tt reads 84.99 dB against 85.13 dB in the last CI run.
+- The ties at the PH1 edges cannot reach a plate. In the `device_stress` records at tt, ss_cold and ff_cold, no
+  SELP or SELN line rises above 3 mV once a non-overlap gap is 0.4 ns old.
 - The ties barely move the solver cost. A 10-cycle `cost_probe` needs 59,909 Newton iterations at ff_cold against
   58,696 before, and 10,610 at tt against 11,165, so the kicked stack nodes were not the reason for the fivefold
   cost at ff_cold.
