@@ -153,9 +153,9 @@ def stress(folder, args):
     netlists = [folder / "run.sp", folder / "cells.spice"]
     print(f"stress: reading {', '.join(str(path) for path in netlists)}", flush=True)
     subcircuits, top = parse_netlist(netlist_lines(path for path in netlists if path.exists()))
-    devices = flatten_mos(subcircuits, top)
+    devices = [device for device in flatten_mos(subcircuits, top) if device["name"].startswith(args.under)]
     if not devices:
-        raise ProbeError("no MOS devices found in the netlist")
+        raise ProbeError(f"no MOS devices under {args.under} in the netlist")
     print(f"stress: {len(devices)} MOS devices, reading {folder / args.raw}", flush=True)
     results = terminal_stress(devices, read_raw(folder / args.raw), args.from_s)
 
@@ -272,6 +272,7 @@ def main(argv=None):
     command.add_argument("--raw", default="device_stress.raw")
     command.add_argument("--from-s", type=float, default=335.52e-9)
     command.add_argument("--show", type=int, default=10)
+    command.add_argument("--under", default="xbench.xcore.", help="instance path of the core; bench parts are not counted")
     command.set_defaults(handler=stress)
 
     command = commands.add_parser("charge")
