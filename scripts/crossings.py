@@ -92,7 +92,8 @@ def main():
             failures += 1
             reason = next((line.strip() for line in log.splitlines() if "fail" in line.lower() or "error" in
                            line.lower()), "see its log")
-            lines.append(f"| {bench} | {corner} | {status} | | | {reason[:120]} |")
+            lines.append(f"| {bench} | {corner} | {status} | | | {reason[:120].replace('|', '/')} |")
+            continue
         for name, value in figures.items():
             verdict = judge(name, value)
             failures += verdict in ("MISSED", "unread")
