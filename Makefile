@@ -6,6 +6,11 @@ VVP := build/vvp/dac_stimulus.vvp
 LAYOUT := build/layout/dac_array.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Split the cores between the two sign-off runs, so that no ngspice run waits for a core
+CORES := $(shell nproc)
+ARRAY_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
+CORE_JOBS := $(shell echo $$(( $(CORES) > $(ARRAY_JOBS) ? $(CORES) - $(ARRAY_JOBS) : 1 )))
+
 .PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings
 
 all: layout tone
@@ -40,8 +45,9 @@ signoff: $(VVP) $(LAYOUT)
 	@mkdir -p build/logs
 	@pids=""; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    echo "make: signoff run $$config, log in build/logs/$$name.log"; \
-	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    jobs=$(CORE_JOBS); [ "$$name" = dac_array ] && jobs=$(ARRAY_JOBS); \
+	    echo "make: signoff run -j $$jobs $$config, log in build/logs/$$name.log"; \
+	    signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
