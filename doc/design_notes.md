@@ -170,14 +170,39 @@ and corner that showed them.
   | ss_hot | 10.72 uVrms | 13.54 uVrms | 8.94 uVrms | 16.23 uVrms |
   | ss_cold | 10.72 uVrms | 13.54 uVrms | 8.94 uVrms | 16.23 uVrms |
   | ff_cold | 13.79 uVrms | 17.38 uVrms | 10.18 uVrms | 20.15 uVrms |
-- `stability` at ss_cold still has no figure. Dynamic and true gmin stepping and source stepping all fail, and
-  ngspice falls back to a transient operating point, which ends with both copies far from any DC solution
-  (outputs 1.55 to 1.59 V, summing nodes 0.85 to 0.94 V, VCMFB -0.27 and -0.20 V), because the held paths on the
-  summing nodes and VCMFB have time constants of milliseconds. The bench's check stops it there. The latch fixture
-  did not change this (the bits now read 1.62 V and 2 nV), and neither did guesses for the outputs and summing
-  nodes set for each point (tried at the common-mode point, where the run stops, and not kept). Note that
-  `bench_references` and the IBIAS source are behavioural sources, which ngspice's source stepping is not known
-  to scale, so that stepping may start with the references up and the supply at zero. Not checked, and open.
+- `stability` at ss_cold gave no figure. Dynamic and true gmin stepping and source stepping all failed, and the
+  transient operating point that ngspice fell back to stopped far from any DC solution (outputs 1.55 to 1.59 V,
+  summing nodes 0.85 to 0.94 V, VCMFB -0.27 and -0.20 V), because the held paths have time constants of
+  milliseconds. Two things were wrong in the held bench, and the circuit itself was not changed.
+  - A walk of the flattened held netlist at the tt operating point, with conducting devices as shorts and off
+    devices and capacitors as opens, found 34 nodes with no DC path. All of them are inner nodes of clocked
+    stacks between two off devices: the latch input or hold stage of every bit, one NMOS stack of every
+    plate-select decoder and the series PMOS pair of one phase-start gate in the clock generator. Operating
+    points solved at ss_cold with gmin at 1e-12 and at 1e-10 found 40 more, behind pass devices that end in weak
+    inversion, which moved by 0.09 to 0.17 V. The fixtures `held_stacks_ph1` and `held_stacks_ph2` in
+    `benches/common/loop_fixtures.spice` tie each of them to its rail through 10 MOhm. After that, no node of
+    either copy lacks a DC path. This alone did not make the solve pass.
+  - Each copy solved alone at ss_cold, and both copies together solved in the first Newton loop when every node
+    had a guess at those solutions. Guesses for the OTA and bias nodes alone were enough, so the DC solution
+    exists and the solve started in the wrong place. The guess for the PMOS-cascode gates (`gcp`, `gcn`) was
+    0.6 V, but those gates sit at VBPC (0.28 V at ss_cold, 0.55 V at tt). At ss_cold the cascodes started nearly
+    off, and both copies ran into the state with the outputs near VDD. The guess is now `{vdd-1.3}`, the same as
+    that of VBPC. This solved three of the four points. The kicked point (summing nodes at 0.555 V) also needed
+    guesses for the internal nodes of the NMOS-cascode boosters (`ba`, `bb`, `bm`, `bt`).
+
+  Every point now solves at ss_cold and tt with true gmin stepping. The first Newton loop and dynamic gmin
+  stepping still fail at both corners. The noise bench does not use the new stack fixture, and it was not run
+  again. The runs `stability --corner ss_cold` and `stability --corner tt` (folders `build/holdop2/stab_sscold`
+  and `build/holdop2/stab_tt`) read:
+
+  | Corner | pm_diff_deg | pm_cm_deg | Lowest differential loop | Lowest common-mode loop |
+  |---|---|---|---|---|
+  | ss_cold | 75.17 | 78.03 | `nbst_diff_ph2_cm` | `nbst_cm_ph2_cm` |
+  | tt | 72.50 | 78.79 | `nbst_diff_ph2_cm` | `nbst_cm_ph2_cm` |
+
+  At tt the common-mode point of the previous deck (`build/holdop2/base_tt_cm`, run only to that point) matches
+  all 12 margins and crossovers of that point to every printed digit, so the new fixture and guesses load no
+  loop. ss_hot and ff_cold were not run again.
 - `rusage totaltime` printed nothing in batch mode, so `tone` gave no seconds per cycle. The deck calls
   `rusage all`, whose total analysis time the post divides by the cycles.
 
