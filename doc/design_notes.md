@@ -191,9 +191,9 @@ and corner that showed them.
     guesses for the internal nodes of the NMOS-cascode boosters (`ba`, `bb`, `bm`, `bt`).
 
   Every point now solves at ss_cold and tt with true gmin stepping. The first Newton loop and dynamic gmin
-  stepping still fail at both corners. The noise bench does not use the new stack fixture, and it was not run
-  again. The runs `stability --corner ss_cold` and `stability --corner tt` (folders `build/holdop2/stab_sscold`
-  and `build/holdop2/stab_tt`) read:
+  stepping still fail at both corners. The noise bench does not use the new stack fixture, and at tt and 125 C it
+  still reads 17.69 uVrms (`build/holdop2/noise_tt125`). The runs `stability --corner ss_cold` and `stability
+  --corner tt` (folders `build/holdop2/stab_sscold` and `build/holdop2/stab_tt`) read:
 
   | Corner | pm_diff_deg | pm_cm_deg | Lowest differential loop | Lowest common-mode loop |
   |---|---|---|---|---|
