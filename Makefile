@@ -11,7 +11,7 @@ CORES := $(shell nproc)
 ARRAY_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
 CORE_JOBS := $(shell echo $$(( $(CORES) > $(ARRAY_JOBS) ? $(CORES) - $(ARRAY_JOBS) : 1 )))
 
-.PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings
+.PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings tone_ff_cold
 
 all: layout tone
 
@@ -80,3 +80,7 @@ budget_mismatch: $(VVP)
 # Each block's shortest bench at the crossings of the ranges, outside CI, written to doc/crossings.md
 crossings: $(VVP)
 	$(PYTHON) scripts/crossings.py
+
+# The tone at ff_cold without CI's time-out, outside CI
+tone_ff_cold: $(VVP) $(LAYOUT)
+	signoff sim signoff/long/tone.toml tone_long --corner ff_cold --out build/tone_ff_cold
