@@ -24,17 +24,21 @@ XMG G P CT CT sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps
 XMI CB G IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate of XMG: VDD while off, bottom plate while on; XPS starts it after CLKB has fallen, XPH holds it
-XPP P CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* XPP2 holds P until XPS takes over, so P never floats between the CLK and CLKD edges. XPP at 1 um
+* holds P against the top plate's recharge, which kicked P 0.09 V above VDD through XMG at ff_cold.
+XPP P CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPP2 P CLKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPS P CLKD CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPH P G CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gate discharge, 2 um against XMG; XMK keeps XMD's drain below VDD while the gate is boosted
 * XMH holds K at VDD while the switch is on. Left floating, K followed the boosted gate up
-* through XMK's leakage and put the whole boost across XMD. Keep XMD strong: at 0.5 um the
-* gate fell so slowly that XMB pulled IN down through XMI, seven times the charge at turn-off.
+* through XMK's leakage and put the whole boost across XMD. K must stay above VDD - Vt, or XMK
+* opens and shorts the boot capacitor. Keep XMD strong: at 0.5 um the gate fell so slowly that
+* XMB pulled IN down through XMI, seven times the charge at turn-off.
 XMK G VDD K VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD K CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH K CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: K stays within 0.1 V of VDD as the gate boosts
+XMH K CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: K kicked 0.1 V above VDD at 1 um as the gate boosts
 
 * switch, 6 um: under 200 Ohm at 1.3 V at ss_cold, under 300 Ohm at ss_hot
 XSW OUT G IN VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf=2 ad={wsw*0.145} as={wsw*0.29} pd={wsw+0.58} ps={wsw+1.16}

@@ -40,7 +40,7 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.164 mW | | | | met |
 | Start-up from either rail (`startup`) | at most 30 us | no value | no value | no value | unfinished | open |
 | Latched bits against ELEM (`bit_probe`, project row; 114 cycles in that run, 53 now) | 0 | 0 | 0 | 0 | 0 | met |
-| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 2.19 V | 1.95 V | 2.09 V | 2.30 V | open |
+| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.87 V | 1.67 V | 1.70 V | 2.10 V | open at ff_cold |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
 | Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
 | Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |

@@ -149,6 +149,51 @@ Each figure is one `signoff sim device_stress` run at that corner, before and af
   floating stack nodes about 0.33 V below ground for well under a nanosecond. The bootstrapped Cd switches' gate
   to drain voltage also exceeds the supply at turn-on while OUT is well below IN. The plate-select part is
   closed under Plate-select logic, and the row stays open at ff_cold.
+- At ff_cold the inner nodes of the switch went past VDD by coupling, not by a missing tie. K was kicked to
+  2.076 V as the gate boosted, against a 1 um XMH, so XMD and XMH saw 2.114 V from drain to gate (CLKB was at
+  -0.037 V at the same instant). P rose to 2.073 V at turn-off, after XPP had pulled it up, because the top plate's
+  recharge through XMT coupled into it through XMG. XMH is now 2 um and XPP 1 um, and XPP2 (0.5 um, gated by CLKD)
+  holds P at VDD until XPS takes over at turn-on. K now peaks at 2.016 V and P at 2.018 V in the Cd switches
+  (2.033 V and 2.043 V in the CMFB switches).
+- A tie from K to the bottom plate, gated by the boosted gate, would keep K at IN while the switch is on. It
+  cannot be used, because K must stay above VDD - Vt. Below that XMK opens and joins the gate to the bottom plate,
+  and `switch_ron` at ff_cold read 1252 Ohm at 0.5 V and 8563 Ohm at 0.9 V in that trial.
+- The worst switch pair at ff_cold is now XPH and XMG at 2.092 V in the phase-1 Cd switches, with P at 2.014 V
+  and the gate at -0.078 V at turn-off (-0.055 V before). The gate reaches ground while the bottom plate is still
+  falling, most likely coupled down through XMI and XPH, and XMD carries it on below ground. This is open.
+
+| Figure (ff_cold) | Before | After |
+|---|---|---|
+| `device_stress`, Cd switches | 2.114 V (xsan1.xmd gd) | 2.092 V (xsan1.xph gd) |
+| `device_stress`, CMFB switches | 2.081 V (xsxp2.xmh gd) | 2.069 V (xsxp1.xmh gd) |
+| `device_stress`, whole core | 2.114 V | 2.098 V (xselect.xml6dp gd) |
+| `switch_ron` at 0.5, 0.9 and 1.3 V | 96.9, 100.9, 104.5 Ohm | 96.8, 100.8, 104.3 Ohm |
+| `switch_ron` charge from IN at turn-off | -9.1 fC | -10.8 fC |
+| `feedback_transfer` Cd/CI | 0.18485 | 0.18482 |
+| `feedback_transfer` Cd dump tau | 1.24 ns | 1.18 ns |
+| `feedback_transfer` PH1D pin | 3.24 fF | 4.07 fF |
+
+At ss_cold `switch_ron` reads 149.8, 163.7 and 177.5 Ohm (151.3, 165.5 and 179.8 Ohm before) and -9.8 fC at
+turn-off (-12.7 fC before), and `feedback_transfer` gives Cd/CI = 0.18520 (0.18498 before) with a dump tau of
+1.66 ns. The row at the other corners:
+
+| Corner | Before | After | Worst device after |
+|---|---|---|---|
+| tt | 1.883 V | 1.868 V | xfeedback.xsan2.xmg gd |
+| ss_hot | 1.682 V | 1.671 V | xcmfb.xsxn1.xmg gd |
+| ss_cold | 1.722 V | 1.696 V | xselect.xma4pnbt ds |
+| ff_cold | 2.114 V | 2.098 V | xselect.xml6dp gd |
+
+Each figure is one `signoff sim` run of that bench at that corner on the changed tree and on the tree before.
+
+- The row cannot be met at ff_cold by changes to single blocks. In the `device_stress` record after the change,
+  1357 terminal pairs on 507 of the core's 666 devices exceed 1.98 V, 123 of them by more than 70 mV (1342 pairs
+  on 500 devices before). Nearly all are ordinary CMOS gates: an inverter's output passes its rail by 20 to 70 mV
+  while a fast input edge couples through the gate-drain capacitance, and the device that is off then sees more
+  than the supply. Examples are ph1_d at 2.04 V and bit_b at 2.06 V in the bit latches, CLKD at 2.04 V and CLKB at
+  -0.04 V in every bootstrapped switch, SELPB at -0.06 V in the plate-select drivers and clk_r at -0.02 V in the
+  clock generator. With the supply at the limit, every such gate would need its overshoot held under a
+  millivolt. The clock generator and the plate-select drivers are unchanged.
 
 ## Benches and measurements
 
