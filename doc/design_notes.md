@@ -149,12 +149,12 @@ Each figure is one `signoff sim device_stress` run at that corner, before and af
   floating stack nodes about 0.33 V below ground for well under a nanosecond. The bootstrapped Cd switches' gate
   to drain voltage also exceeds the supply at turn-on while OUT is well below IN. The plate-select part is
   closed under Plate-select logic, and the row stays open at ff_cold.
-- At ff_cold the inner nodes of the switch went past VDD by coupling, not by a missing tie. K was kicked to
-  2.076 V as the gate boosted, against a 1 um XMH, so XMD and XMH saw 2.114 V from drain to gate (CLKB was at
-  -0.037 V at the same instant). P rose to 2.073 V at turn-off, after XPP had pulled it up, because the top plate's
-  recharge through XMT coupled into it through XMG. XMH is now 2 um and XPP 1 um, and XPP2 (0.5 um, gated by CLKD)
-  holds P at VDD until XPS takes over at turn-on. K now peaks at 2.016 V and P at 2.018 V in the Cd switches
-  (2.033 V and 2.043 V in the CMFB switches).
+- At ff_cold the inner nodes of the switch went past VDD by coupling, not by a missing tie. K was kicked to 2.076
+  V as the gate boosted, against a 1 um XMH, so XMD and XMH saw 2.114 V from drain to gate (CLKB was at -0.037 V
+  at the same instant). P rose to 2.073 V at turn-off, after XPP had pulled it up, most likely because the top
+  plate's recharge through XMT coupled into it through XMG. XMH is now 2 um and XPP 1 um, and XPP2 (0.5 um, gated
+  by CLKD) holds P at VDD until XPS takes over at turn-on. K now peaks at 2.016 V and P at 2.018 V in the Cd
+  switches (2.033 V and 2.043 V in the CMFB switches).
 - A tie from K to the bottom plate, gated by the boosted gate, would keep K at IN while the switch is on. It
   cannot be used, because K must stay above VDD - Vt. Below that XMK opens and joins the gate to the bottom plate,
   and `switch_ron` at ff_cold read 1252 Ohm at 0.5 V and 8563 Ohm at 0.9 V in that trial.
@@ -175,7 +175,7 @@ Each figure is one `signoff sim device_stress` run at that corner, before and af
 
 At ss_cold `switch_ron` reads 149.8, 163.7 and 177.5 Ohm (151.3, 165.5 and 179.8 Ohm before) and -9.8 fC at
 turn-off (-12.7 fC before), and `feedback_transfer` gives Cd/CI = 0.18520 (0.18498 before) with a dump tau of
-1.66 ns. The row at the other corners:
+1.66 ns. `settling` at ss_hot reads 134.11 ns (134.2 ns before). The row at the other corners:
 
 | Corner | Before | After | Worst device after |
 |---|---|---|---|
@@ -184,7 +184,9 @@ turn-off (-12.7 fC before), and `feedback_transfer` gives Cd/CI = 0.18520 (0.184
 | ss_cold | 1.722 V | 1.696 V | xselect.xma4pnbt ds |
 | ff_cold | 2.114 V | 2.098 V | xselect.xml6dp gd |
 
-Each figure is one `signoff sim` run of that bench at that corner on the changed tree and on the tree before.
+Each figure after the change is one `signoff sim` run of that bench at that corner. The figures before are
+runs on the tree before the change at ff_cold and for the block benches, and the plate-select record above at
+tt, ss_hot and ss_cold.
 
 - The row cannot be met at ff_cold by changes to single blocks. In the `device_stress` record after the change,
   1357 terminal pairs on 507 of the core's 666 devices exceed 1.98 V, 123 of them by more than 70 mV (1342 pairs
