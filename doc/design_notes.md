@@ -149,8 +149,8 @@ Each figure is one `signoff sim device_stress` run at that corner, before and af
   floating stack nodes about 0.33 V below ground for well under a nanosecond. The bootstrapped Cd switches' gate
   to drain voltage also exceeds the supply at turn-on while OUT is well below IN. The plate-select part is
   closed under Plate-select logic, and the row stays open at ff_cold.
-- At ff_cold the inner nodes of the switch went past VDD by coupling, not by a missing tie. K was kicked to 2.076
-  V as the gate boosted, against a 1 um XMH, so XMD and XMH saw 2.114 V from drain to gate (CLKB was at -0.037 V
+- At ff_cold the inner nodes of the switch went past VDD by coupling, not by a missing tie. K was kicked to
+  2.076 V as the gate boosted, against a 1 um XMH, so XMD and XMH saw 2.114 V from drain to gate (CLKB was at -0.037 V
   at the same instant). P rose to 2.073 V at turn-off, after XPP had pulled it up, most likely because the top
   plate's recharge through XMT coupled into it through XMG. XMH is now 2 um and XPP 1 um, and XPP2 (0.5 um, gated
   by CLKD) holds P at VDD until XPS takes over at turn-on. K now peaks at 2.016 V and P at 2.018 V in the Cd
