@@ -8,6 +8,13 @@ XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bench_buffer
 
+* kit inverter with the wire of a selector output, driven by an inverting bridge
+.subckt bench_driver VDD VSS IN OUT
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwire OUT VSS 10f
+.ends bench_driver
+
 * references, common modes and bias current through their source impedances
 * A ramp above zero starts every source at zero and brings it up with the supply.
 .subckt bench_references VDD VSS VREFP VREFN VCM VCMI IBIAS ramp=0
@@ -25,22 +32,24 @@ Rbias VDD IBIAS 10Meg
 
 * element codes from the bench modulator and the selector RTL in Icarus
 * The deck defines the d_cosim model "stimulus" with its run settings.
+* The bridges sense CLK and CLKD directly, and each ELEM comes from one kit inverter. Inverter
+* pairs here left lightly loaded inner nodes with fast edges, which cost the solver about 500
+* Newton iterations an edge at ff_cold. CLKD carries the selector's clock pin instead.
 .subckt bench_elements VDD VSS CLK CLKD RESET_N ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7
-Xclk_sense VDD VSS CLK CLK_BUFFERED bench_buffer
-Xclkd_sense VDD VSS CLKD CLKD_BUFFERED bench_buffer
-Asense [RESET_N CLKD_BUFFERED CLK_BUFFERED] [DRESET DCLKD DCLK] sense_bridge
+Cclkd_pin CLKD VSS 20f
+Asense [RESET_N CLKD CLK] [DRESET DCLKD DCLK] sense_bridge
 Alogic [DRESET DCLKD DCLK] [D7 D6 D5 D4 D3 D2 D1 D0] stimulus
 Adrive [D7 D6 D5 D4 D3 D2 D1 D0] [B7 B6 B5 B4 B3 B2 B1 B0] drive_bridge
-Xb0 VDD VSS B0 ELEM0 bench_buffer
-Xb1 VDD VSS B1 ELEM1 bench_buffer
-Xb2 VDD VSS B2 ELEM2 bench_buffer
-Xb3 VDD VSS B3 ELEM3 bench_buffer
-Xb4 VDD VSS B4 ELEM4 bench_buffer
-Xb5 VDD VSS B5 ELEM5 bench_buffer
-Xb6 VDD VSS B6 ELEM6 bench_buffer
-Xb7 VDD VSS B7 ELEM7 bench_buffer
+Xb0 VDD VSS B0 ELEM0 bench_driver
+Xb1 VDD VSS B1 ELEM1 bench_driver
+Xb2 VDD VSS B2 ELEM2 bench_driver
+Xb3 VDD VSS B3 ELEM3 bench_driver
+Xb4 VDD VSS B4 ELEM4 bench_driver
+Xb5 VDD VSS B5 ELEM5 bench_driver
+Xb6 VDD VSS B6 ELEM6 bench_driver
+Xb7 VDD VSS B7 ELEM7 bench_driver
 .model sense_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model drive_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model drive_bridge dac_bridge out_low={vdd} out_high=0 t_rise=1n t_fall=1n
 .ends bench_elements
 
 * core with its bench around it and the next-stage load on each output

@@ -112,7 +112,8 @@ its corners and seeds (the wall time of each run):
 A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and ss_cold with the extracted array beside the rest of CI,
 and about five times that at ff_cold, where the kit's MOS model needs many more Newton iterations at -40 C
 (`cost_probe`). After that run, `startup` went from 200 to 150 cycles and `bit_probe` from 120 to 60, to keep CI
-inside its two hours.
+inside its two hours. Since then a leaner bench fixture has brought `cost_probe` at ff_cold from 5.3 to 4.5
+times its tt figure (`doc/design_notes.md`), and the times above predate it.
 
 ## Operation
 

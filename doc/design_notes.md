@@ -79,6 +79,38 @@ and corner that showed them.
   5,732 iterations at -40 C against 2,217 at 27 C. Fast edges on lightly loaded nodes cost the kit's MOS model many
   Newton steps at -40 C, spread over the whole core. The tone at ff_cold still exceeds its time-out.
 
+- Bisection on copies of `cost_probe` cut to four cycles, each cycle split by `stop when time` and `resume` into the
+  rising-edge window, phase 1, the falling-edge window and phase 2 (`signoff sim cost_probe --corner ff_cold` on
+  copies of the tree), shows that the extra cost at ff_cold sits entirely in the clock edges. The flat parts of the
+  cycle take about 210 iterations over three cycles at both corners. Blocks were replaced one at a time by
+  stand-ins: behavioural switches for the bootstrapped switches, and pulse sources with the ff_cold edge times of
+  the phases for the clock generator. Iterations over the four cycles (tt 4,770 on the first circuit):
+
+  | Circuit | ff_cold |
+  |---|---|
+  | as it was | 23,850 |
+  | without the bench buffers | 19,938 |
+  | ideal bootstrapped switches | 16,139 |
+  | both | 10,467 |
+  | both, and ideal clock phases | 3,685 |
+  | new bench fixture (below) | 19,336 |
+  | the same, ideal bootstrapped switches | 10,845 |
+  | the same, ideal clock phases | 5,801 |
+
+  With ideal phases the rest of the core, the real bootstrapped switches included, needs 5,801 at ff_cold, about 1.2
+  times the whole core at tt, although the latch stack nodes of the plate-select logic still swing 0.50 V below
+  ground and 0.47 V above VDD there. What remains sits in the clock generator and in the switches that it drives.
+  The generator with the loads of `clock_phases` under the long-run settings needs 31,278 iterations in six cycles
+  at ff_cold against 5,975 at tt (15,260 against 5,359 with ideal switches as loads). Its costliest events are those
+  started by the 94 kOhm delay nodes (clk_s, f1 and f2 into the NOR gates of PH2E and PH1E, 600 to 1,100 iterations
+  each over four cycles) and the turn-on and turn-off of the switches on PH1, PH1D and PH2 (580 to 1,820, about 200
+  with ideal switches). At ff_cold the whole turn-on of a PH1D switch (CLKB, CLKD, P, G, K, CB and CT) falls inside
+  one 107 ps time step, after the step had grown back from 1.7 ps. Three changes to the generator were tried, with
+  ideal switches as loads, and not taken: 20 fF on any one of its twelve inner nodes (-16% to +16%), 20 fF on all
+  twelve (-16%), and NAND gates fed by squaring inverters in place of the NOR gates (+18%). A run with `itl4=40`
+  gave the same count to the iteration, so no point reaches the iteration limit: the points at the edges converge
+  slowly rather than fail. This is open.
+
 ## Feedback network, bootstrapped switch and CMFB
 
 - CI built from 14 plates of 29.32 um moved Cd/CI by +1.2% at the capacitance corners, because the kit's MIM edge
@@ -96,6 +128,18 @@ and corner that showed them.
   ff_cold, now in the hold stage of the new bit latch and still in the decode stacks, where falling gates couple
   floating stack nodes about 0.33 V below ground for well under a nanosecond. The bootstrapped Cd switches' gate
   to drain voltage also exceeds the supply at turn-on while OUT is well below IN. The row is open.
+
+- In small decks of ten cycles, the bootstrapped switches cost little at ff_cold when an ideal 0.3 ns edge drives
+  them (2,782 Newton iterations against 2,304 at tt, one 6/0.15 um switch), but 8,357 against 3,226 when a kit
+  inverter pair drives the same edge into 170 fF (3,676 for the driver alone). Most of the excess fell on turn-off,
+  and XMK was the device: without it (XMD on the gate) the run needed 5,262. Other changes moved it less (XI2
+  removed 7,775, XPP 2 um 7,833, XPH removed 8,057, XMH removed 7,615, 5 fF on K 6,791, XMK 4/0.15 um 9,241, XMK
+  2/0.5 um 6,631). XMK at 2/0.3 um (6,105) cut `cost_probe` at ff_cold from 48,443 to 41,175 iterations on top of
+  the bench change below (a 1 fF change of a phase wire moved it by 23), but the slower gate discharge let XMB pull
+  IN down through XMI. `switch_ron` at ff_cold read -25.2 fC drawn from IN at turn-off against -9.1 fC before, -14.7
+  fC with XMK 4/0.3 um, and -33.6 fC with XMD at 2/0.3 um as well (which took the probe to 35,618). A weaker XMB
+  (1/0.5 and 0.5/0.5 um) beside XMK 2/0.3 um recovered only part of it (-19.8 and -15.9 fC). XMK stays 2/0.15 um,
+  and the cost of the switches is open.
 
 ## Benches and measurements
 
@@ -153,6 +197,20 @@ and corner that showed them.
   that size. The tt base ran before the array was drawn and the ss_cold base before the OTA rework. This is open.
 - `rusage totaltime` printed nothing in batch mode, so `tone` gave no seconds per cycle. The deck calls
   `rusage all`, whose total analysis time the post divides by the cycles.
+
+- The bench buffers, kit inverter pairs between the bridges and the core, cost the whole-core runs about 15% at
+  ff_cold. In a small deck of ten cycles, one pair with an unloaded output needs 7,733 Newton iterations at ff_cold
+  against 2,110 at tt, and about 500 of them fall on each edge where the inner node rises fast and the output falls.
+  A single inverter driven by the 1 ns bridge edge costs 39 on the same edge, and with 200 fF on its output the pair
+  needs 2,730. The two sense buffers fed only the `adc_bridge` inputs, so their outputs were unloaded. The bridges
+  now sense CLK and CLKD directly, with 20 fF on CLKD for the selector's clock pin, and each ELEM comes from one kit
+  inverter (`bench_driver`, with 10 fF of wire) behind an inverting `dac_bridge`. ELEM and the outputs over four
+  cycles match the old fixture at tt. `cost_probe` went from 58,696 to 48,443 iterations at ff_cold and from 11,165
+  to 10,687 at tt. `settling` at ff_cold reads 87.8 ns with the new fixture. `device_stress` at ff_cold reads 2.351
+  V against 2.304 V with the old one, both in the decode stacks of the plate-select logic (XMA*NNA2) but in
+  different cycles. The floating stack nodes there keep their charge from earlier codes, so the worst kick moves
+  with the timing of ELEM, and the hold-stage node lh2n reached -0.04 V in one run and -0.42 V in another on the
+  same kind of event.
 
 ## Whole circuit
 
