@@ -210,7 +210,9 @@ and corner that showed them.
   V against 2.304 V with the old one, both in the decode stacks of the plate-select logic (XMA*NNA2) but in
   different cycles. The floating stack nodes there keep their charge from earlier codes, so the worst kick moves
   with the timing of ELEM, and the hold-stage node lh2n reached -0.04 V in one run and -0.42 V in another on the
-  same kind of event.
+  same kind of event. With the new fixture `bit_probe` finds no bit errors in 53 cycles at tt and at ff_cold, and
+  `tone` at tt reads 83.81 dB against 85.13 dB in the clean-clone run. No tone ran on the old fixture beside it, so
+  whether the 1.3 dB comes from the fixture or from the spread between runs is not settled.
 
 ## Whole circuit
 
