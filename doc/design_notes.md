@@ -366,6 +366,11 @@ tt, ss_hot and ss_cold.
   `tone` at tt reads 83.81 dB against 85.13 dB in the clean-clone run. No tone ran on the old fixture beside it, so
   whether the 1.3 dB comes from the fixture or from the spread between runs is not settled.
 
+- `make budget_mismatch` ran on 2026-12-25 at commit df18840 (schematic array at tt, each unit capacitor
+  drawn at 0.25% with seeds 1 to 5): element_error_pct reads 0.150, 0.345, 0.339, 0.250 and 0.300%, all inside the
+  1% row. This is the sigma of the plan's budget, about six times the kit's own MIM mismatch that
+  `test_mode_mismatch` carries.
+
 ## Whole circuit
 
 - `tone` at tt read 74.2 dB with the cycle-mean measure, against 93.0 dB from the settled end-of-phase-1 samples
