@@ -207,13 +207,13 @@ listed in the README.
      - Serious
      - Minimum-length switching devices everywhere, long devices only as static resistors
      - ``cost_probe`` (10 cycles, Newton iterations) at ff_cold against tt; ``tone`` and ``startup`` at ff_cold inside CI; ``clock_phases`` at every corner
-     - Open: the clock generator now uses minimum-length switching devices with res_high_po and MIM delays and meets its budget at every corner (``clock_phases``), but ``cost_probe`` still needs 60,798 Newton iterations at ff_cold against 11,339 at tt, a cost that follows the kit's MOS model at -40 C. The tone at ff_cold runs past its time-out (signoff/pending).
+     - Open: the clock generator now uses minimum-length switching devices with res_high_po and MIM delays and meets its budget at every corner (``clock_phases``). A bisection with ideal stand-ins put the extra cost at ff_cold in the clock edges, in the clock generator and the switches it drives, and in the bench's inverter pairs; the bench now drives ELEM from single inverters and senses CLK and CLKD directly, and ``cost_probe`` needs 48,443 Newton iterations at ff_cold against 10,687 at tt (58,696 and 11,165 before). The tone at ff_cold still runs past its time-out in CI (signoff/pending); ``make tone_ff_cold`` runs it without one.
    * - R3-6
      - The bootstrapped switch's inner node K follows the boosted gate to 3.3 V at ff_cold, so XMD sees 3.3 V
      - Serious
      - Every device of the switch stays within the supply at every corner
      - ``device_stress`` (largest gate-source, gate-drain or drain-source voltage of any MOS in the core), a row of the project's configuration held to 1.98 V
-     - K is held at VDD by XMH while the gate is boosted, and XMD sees at most 2.08 V. ``device_stress`` reads 2.19 V at tt, 1.95 V at ss_hot, 2.09 V at ss_cold and 2.30 V at ff_cold (same run), from stack nodes of the latches and decode coupled below ground; open (signoff/pending).
+     - K is held at VDD by XMH while the gate is boosted. The inner stack nodes of the bit latches and decode are tied to driven nodes, and K and P of the bootstrapped switch are held harder. ``device_stress`` (signoff sim runs of 2026-12-25, core devices only) reads 1.87 V at tt, 1.67 V at ss_hot, 1.70 V at ss_cold and 2.10 V at ff_cold, where the limit equals the supply and inverter outputs overshoot their rails by 20 to 70 mV on fast edges; open at ff_cold (signoff/pending).
    * - R3-7
      - CI took 83.5 minutes with ff_cold cut off by its time-out
      - Serious
