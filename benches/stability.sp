@@ -151,6 +151,8 @@ foreach pt 1 2 3 4
   destroy all
 
   * operating point and its sanity
+  * wrong starts at 1 in the constant plot, which every plot sees, so an op that gives no plot fails the check
+  let wrong = 1
   op
   let vddv = v(vdd)
   let vhalf = $vod / 2
