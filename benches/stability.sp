@@ -27,14 +27,8 @@ Xpaths1 VDD OUTP1 OUTN1 xcore1.sump xcore1.sumn xcore1.vcmfb xcore1.vbcm VCM1 VC
 + xcore1.xcmfb.xsxp1.ct VCM1 xcore1.xcmfb.xsxn1.ct VCM1 VOD VSUM held_dc_paths
 Xstacks1 VDD 0 xcore1.xclock.g2_s xcore1.xselect.li0p xcore1.xselect.li1p xcore1.xselect.li2p
 + xcore1.xselect.li3p xcore1.xselect.li4n xcore1.xselect.li5n xcore1.xselect.li6n xcore1.xselect.li7n
-+ xcore1.xselect.lh0p xcore1.xselect.lh1p xcore1.xselect.lh2p xcore1.xselect.lh3p xcore1.xselect.lh4n
-+ xcore1.xselect.lh5n xcore1.xselect.lh6n xcore1.xselect.lh7n xcore1.xselect.ma0p_0 xcore1.xselect.ma1p_1
-+ xcore1.xselect.ma2p_2 xcore1.xselect.ma3p_3 xcore1.xselect.ma4n_4 xcore1.xselect.ma5n_5
-+ xcore1.xselect.ma6n_6 xcore1.xselect.ma7n_7 xcore1.xselect.ma0pb_0 xcore1.xselect.ma1pb_1
-+ xcore1.xselect.ma2pb_2 xcore1.xselect.ma3pb_3 xcore1.xselect.ma4nb_4 xcore1.xselect.ma5nb_5
-+ xcore1.xselect.ma6nb_6 xcore1.xselect.ma7nb_7 xcore1.xselect.ma0nb_0 xcore1.xselect.ma1nb_1
-+ xcore1.xselect.ma2nb_2 xcore1.xselect.ma3nb_3 xcore1.xselect.ma4pb_4 xcore1.xselect.ma5pb_5
-+ xcore1.xselect.ma6pb_6 xcore1.xselect.ma7pb_7 held_stacks_ph1
++ xcore1.xselect.ma0p_0 xcore1.xselect.ma1p_1 xcore1.xselect.ma2p_2 xcore1.xselect.ma3p_3
++ xcore1.xselect.ma4n_4 xcore1.xselect.ma5n_5 xcore1.xselect.ma6n_6 xcore1.xselect.ma7n_7 held_stacks_ph1
 
 * phase 2 copy
 Xref2 VDD 0 VREFP2 VREFN2 VCM2 VCMI2 IBIAS2 bench_references
@@ -47,14 +41,7 @@ Xpaths2 VDD OUTP2 OUTN2 xcore2.sump xcore2.sumn xcore2.vcmfb xcore2.vbcm VCM2 VC
 + xcore2.xcmfb.xsxp2.ct OUTP2 xcore2.xcmfb.xsxn2.ct OUTN2 VOD VSUM held_dc_paths
 Xlatch2 VDD 0 xcore2.xselect.elem0_x xcore2.xselect.elem1_x xcore2.xselect.elem2_x xcore2.xselect.elem3_x
 + xcore2.xselect.elem4_x xcore2.xselect.elem5_x xcore2.xselect.elem6_x xcore2.xselect.elem7_x held_latches
-Xstacks2 VDD 0 xcore2.xclock.g1_s xcore2.xselect.li0p xcore2.xselect.li1p xcore2.xselect.li2p
-+ xcore2.xselect.li3p xcore2.xselect.li4n xcore2.xselect.li5n xcore2.xselect.li6n xcore2.xselect.li7n
-+ xcore2.xselect.lh0p xcore2.xselect.lh1p xcore2.xselect.lh2p xcore2.xselect.lh3p xcore2.xselect.lh4n
-+ xcore2.xselect.lh5n xcore2.xselect.lh6n xcore2.xselect.lh7n xcore2.xselect.ma0na_0 xcore2.xselect.ma1na_1
-+ xcore2.xselect.ma2na_2 xcore2.xselect.ma3na_3 xcore2.xselect.ma4pa_4 xcore2.xselect.ma5pa_5
-+ xcore2.xselect.ma6pa_6 xcore2.xselect.ma7pa_7 xcore2.xselect.ma0pa_0 xcore2.xselect.ma1pa_1
-+ xcore2.xselect.ma2pa_2 xcore2.xselect.ma3pa_3 xcore2.xselect.ma4na_4 xcore2.xselect.ma5na_5
-+ xcore2.xselect.ma6na_6 xcore2.xselect.ma7na_7 held_stacks_ph2
+Xstacks2 VDD 0 xcore2.xclock.g1_s held_stacks_ph2
 
 * current injection beside each break source of dac_core and of the OTA's boosters (Tian's method)
 * Each source pushes current into the node on the load side of its break.

@@ -64,17 +64,15 @@ Rboot4 BOOT4_SET BOOT4 10Meg noisy=0
 .ends held_dc_paths
 
 * inner nodes of the clocked logic stacks of a core held in phase 1 or phase 2, bits as in held_elements
-* With the clocks held, each node sits between two devices that are both off, so it has no DC path at all,
-* or behind a pass device that ends in weak inversion a threshold short of its level. At ss_cold a change of
-* gmin from 1e-12 to 1e-10 moved the second kind by 0.09 to 0.17 V. Each node is tied through 10 MOhm to the
-* rail beyond its conducting device, or to the rail of its supply-side device, so the resistor carries only
-* the leakage of the other device. No value between the rails turns either device on, and none of the nodes
-* is in a loop.
-.subckt held_stacks_ph1 VDD VSS G LI0 LI1 LI2 LI3 LI4 LI5 LI6 LI7 LH0 LH1 LH2 LH3 LH4 LH5 LH6 LH7 MT0 MT1 MT2
-+ MT3 MT4 MT5 MT6 MT7 MF0 MF1 MF2 MF3 MF4 MF5 MF6 MF7 MP0 MP1 MP2 MP3 MP4 MP5 MP6 MP7
+* Only nodes behind a pass device that ends in weak inversion, a threshold short of its level, are tied here.
+* At ss_cold a change of gmin from 1e-12 to 1e-10 moved such nodes by 0.09 to 0.17 V. Each is tied through
+* 10 MOhm to the rail beyond its conducting device, so the resistor carries only the leakage of the other
+* device. Every other inner node of plate_select has a tie device that is on while its stack is open. A
+* resistor on such a node to the other rail fights the tie (180 nA each), so none is placed there.
+.subckt held_stacks_ph1 VDD VSS G LI0 LI1 LI2 LI3 LI4 LI5 LI6 LI7 MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7
 * clock gate stack
 Rg G VDD 10Meg noisy=0
-* latch input stacks
+* latch input stacks, passing the latched level
 Rli0 LI0 VSS 10Meg noisy=0
 Rli1 LI1 VSS 10Meg noisy=0
 Rli2 LI2 VSS 10Meg noisy=0
@@ -83,16 +81,7 @@ Rli4 LI4 VDD 10Meg noisy=0
 Rli5 LI5 VDD 10Meg noisy=0
 Rli6 LI6 VDD 10Meg noisy=0
 Rli7 LI7 VDD 10Meg noisy=0
-* latch hold stacks
-Rlh0 LH0 VDD 10Meg noisy=0
-Rlh1 LH1 VDD 10Meg noisy=0
-Rlh2 LH2 VDD 10Meg noisy=0
-Rlh3 LH3 VDD 10Meg noisy=0
-Rlh4 LH4 VSS 10Meg noisy=0
-Rlh5 LH5 VSS 10Meg noisy=0
-Rlh6 LH6 VSS 10Meg noisy=0
-Rlh7 LH7 VSS 10Meg noisy=0
-* decode pull-up stacks
+* decode pull-up stacks, passing the low select
 Rmt0 MT0 VSS 10Meg noisy=0
 Rmt1 MT1 VSS 10Meg noisy=0
 Rmt2 MT2 VSS 10Meg noisy=0
@@ -101,64 +90,9 @@ Rmt4 MT4 VSS 10Meg noisy=0
 Rmt5 MT5 VSS 10Meg noisy=0
 Rmt6 MT6 VSS 10Meg noisy=0
 Rmt7 MT7 VSS 10Meg noisy=0
-* decode pull-down stacks, both devices off
-Rmf0 MF0 VSS 10Meg noisy=0
-Rmf1 MF1 VSS 10Meg noisy=0
-Rmf2 MF2 VSS 10Meg noisy=0
-Rmf3 MF3 VSS 10Meg noisy=0
-Rmf4 MF4 VSS 10Meg noisy=0
-Rmf5 MF5 VSS 10Meg noisy=0
-Rmf6 MF6 VSS 10Meg noisy=0
-Rmf7 MF7 VSS 10Meg noisy=0
-* decode pull-down stacks, passing the high select
-Rmp0 MP0 VDD 10Meg noisy=0
-Rmp1 MP1 VDD 10Meg noisy=0
-Rmp2 MP2 VDD 10Meg noisy=0
-Rmp3 MP3 VDD 10Meg noisy=0
-Rmp4 MP4 VDD 10Meg noisy=0
-Rmp5 MP5 VDD 10Meg noisy=0
-Rmp6 MP6 VDD 10Meg noisy=0
-Rmp7 MP7 VDD 10Meg noisy=0
 .ends held_stacks_ph1
 
-.subckt held_stacks_ph2 VDD VSS G LI0 LI1 LI2 LI3 LI4 LI5 LI6 LI7 LH0 LH1 LH2 LH3 LH4 LH5 LH6 LH7 MF0 MF1 MF2
-+ MF3 MF4 MF5 MF6 MF7 MP0 MP1 MP2 MP3 MP4 MP5 MP6 MP7
-* clock gate stack
+* In phase 2 the tie devices drive every inner node of plate_select, and only the clock gate stack is left.
+.subckt held_stacks_ph2 VDD VSS G
 Rg G VDD 10Meg noisy=0
-* latch input stacks
-Rli0 LI0 VDD 10Meg noisy=0
-Rli1 LI1 VDD 10Meg noisy=0
-Rli2 LI2 VDD 10Meg noisy=0
-Rli3 LI3 VDD 10Meg noisy=0
-Rli4 LI4 VSS 10Meg noisy=0
-Rli5 LI5 VSS 10Meg noisy=0
-Rli6 LI6 VSS 10Meg noisy=0
-Rli7 LI7 VSS 10Meg noisy=0
-* latch hold stacks
-Rlh0 LH0 VSS 10Meg noisy=0
-Rlh1 LH1 VSS 10Meg noisy=0
-Rlh2 LH2 VSS 10Meg noisy=0
-Rlh3 LH3 VSS 10Meg noisy=0
-Rlh4 LH4 VDD 10Meg noisy=0
-Rlh5 LH5 VDD 10Meg noisy=0
-Rlh6 LH6 VDD 10Meg noisy=0
-Rlh7 LH7 VDD 10Meg noisy=0
-* decode pull-down stacks, both devices off
-Rmf0 MF0 VSS 10Meg noisy=0
-Rmf1 MF1 VSS 10Meg noisy=0
-Rmf2 MF2 VSS 10Meg noisy=0
-Rmf3 MF3 VSS 10Meg noisy=0
-Rmf4 MF4 VSS 10Meg noisy=0
-Rmf5 MF5 VSS 10Meg noisy=0
-Rmf6 MF6 VSS 10Meg noisy=0
-Rmf7 MF7 VSS 10Meg noisy=0
-* decode pull-down stacks, passing the high select
-Rmp0 MP0 VDD 10Meg noisy=0
-Rmp1 MP1 VDD 10Meg noisy=0
-Rmp2 MP2 VDD 10Meg noisy=0
-Rmp3 MP3 VDD 10Meg noisy=0
-Rmp4 MP4 VDD 10Meg noisy=0
-Rmp5 MP5 VDD 10Meg noisy=0
-Rmp6 MP6 VDD 10Meg noisy=0
-Rmp7 MP7 VDD 10Meg noisy=0
 .ends held_stacks_ph2

@@ -347,6 +347,38 @@ tt, ss_hot and ss_cold.
   At tt the common-mode point of the previous deck (`build/holdop2/base_tt_cm`, run only to that point) matches
   all 12 margins and crossovers of that point to every printed digit, so the new fixture and guesses load no
   loop. ss_hot and ff_cold were not run again.
+- After the tie devices went into `plate_select` (commit f7792ba), the held bench lost its operating point at
+  ff_cold and ss_cold. A walk of the flattened held netlist at the tt solution, with each device weighted by its
+  gm + gds, found 24 resistors of `held_stacks_ph1` and `held_stacks_ph2` tied to the rail opposite to the one a
+  new tie device holds their node at: the lh nodes of copy 2 and the ma*pb, ma*nb, ma*pa and ma*na nodes of the
+  decoders. Each carried 180 nA against a tie that is on. Every other inner node of `plate_select` is now driven
+  in both phases, so the fixtures keep only the clock gate stack and, in phase 1, the latch input and decode
+  pull-up nodes that end behind a pass device in weak inversion. After the change, no node of either copy lacks a
+  path of at least 10 nS (the CMFB servo), and at tt no fixture carries more than 0.84 nA, the leakage of the off
+  device beside a stack node.
+
+  The first Newton loop still fails at every corner, and true gmin stepping solves the point. This does not come
+  from `plate_select`. With the selector and then also the clock generator replaced by ideal logic sources,
+  copy 2 alone at ss_cold still failed the first loop. The two copies share only ideal sources, but they share
+  the stepping, so the deck fails when either copy fails. The held loops have 97 to 102 dB of DC gain (tt), and
+  the first Newton loop converges only from guesses within a few tens of millivolts of the solution. At ss_cold
+  the guesses for VBP and VBPC are 52 and 41 mV high, and the OTA's tail, booster and PMOS-cascode booster
+  internals (`tail`, `q*`, `gbpd`, `gcpd`) have none. With the ss_cold solution of copy 2 as the guess for the
+  OTA and bias nodes of both copies, the whole deck solves at ss_cold in the first Newton loop. The same guesses
+  fitted as a linear function of temperature (residuals under 0.11 V) solve ss_cold but lose tt and ss_hot, so
+  the guesses in `benches/stability.sp` are unchanged.
+
+  `stability` with the reduced fixtures read:
+
+  | Corner | pm_diff_deg | pm_cm_deg | Lowest differential loop | Lowest common-mode loop | Folder |
+  |---|---|---|---|---|---|
+  | tt | 72.50 | 78.79 | `nbst_diff_ph2_cm` | `nbst_cm_ph2_cm` | `build/holdop3_tt` |
+  | ss_hot | 73.57 | 80.15 | `nbst_diff_ph2_cm` | `nbst_cm_ph2_cm` | `build/holdop3_ss_hot` |
+  | ff_cold | 71.59 | 78.71 | `nbst_diff_ph2_cm` | `nbst_cm_ph2_cm` | `build/holdop3_ff_cold` |
+  | ss_cold | no figure | no figure | | | `build/holdop3_ss_cold` |
+
+  At ss_cold every stepping method failed, and the point ended with the outputs at 1.55 and 1.59 V. The tt
+  figures match `build/holdop2/stab_tt` to the printed digits.
 - `rusage totaltime` printed nothing in batch mode, so `tone` gave no seconds per cycle. The deck calls
   `rusage all`, whose total analysis time the post divides by the cycles.
 
