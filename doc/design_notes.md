@@ -365,8 +365,13 @@ tt, ss_hot and ss_cold.
   the guesses for VBP and VBPC are 52 and 41 mV high, and the OTA's tail, booster and PMOS-cascode booster
   internals (`tail`, `q*`, `gbpd`, `gcpd`) have none. With the ss_cold solution of copy 2 as the guess for the
   OTA and bias nodes of both copies, the whole deck solves at ss_cold in the first Newton loop. The same guesses
-  fitted as a linear function of temperature (residuals under 0.11 V) solve ss_cold but lose tt and ss_hot, so
-  the guesses in `benches/stability.sp` are unchanged.
+  fitted as a straight line in temperature to the solutions at the four corners (residuals under 0.11 V) lose tt
+  and ss_hot. Without guesses on `gbpd` and `gcpd`, which sit across 0 V break sources from the guessed `gbp`
+  and `gcp`, they solve the common-mode point at every corner in op-only decks, ss_cold in the first Newton
+  loop. They still miss the p400 and kick points at ss_cold, where the outputs sit 0.4 V off the common mode,
+  and the full run with them (`build/holdop3_tf_ss_cold`, guesses set from `$temp` by `alterparam` and `reset`)
+  stopped at p400 with the outputs at 1.62 and 1.46 V. The guesses in `benches/stability.sp` are therefore
+  unchanged.
 
   `stability` with the reduced fixtures read:
 
