@@ -368,10 +368,11 @@ tt, ss_hot and ss_cold.
   fitted as a straight line in temperature to the solutions at the four corners (residuals under 0.11 V) lose tt
   and ss_hot. Without guesses on `gbpd` and `gcpd`, which sit across 0 V break sources from the guessed `gbp`
   and `gcp`, they solve the common-mode point at every corner in op-only decks, ss_cold in the first Newton
-  loop. They still miss the p400 and kick points at ss_cold, where the outputs sit 0.4 V off the common mode,
-  and the full run with them (`build/holdop3_tf_ss_cold`, guesses set from `$temp` by `alterparam` and `reset`)
-  stopped at p400 with the outputs at 1.62 and 1.46 V. The guesses in `benches/stability.sp` are therefore
-  unchanged.
+  loop. They still miss the p400 and kick points at ss_cold (op-only decks), where the outputs sit 0.4 V off the
+  common mode. The full run at ss_cold with the fitted set including `gbpd` and `gcpd`
+  (`build/holdop3_tf_ss_cold`, guesses set from `$temp` by `alterparam` and `reset`) passed every ac at the
+  common-mode point and stopped at p400 with the outputs at 1.62 and 1.46 V. The guesses in
+  `benches/stability.sp` are therefore unchanged.
 
   `stability` with the reduced fixtures read:
 
