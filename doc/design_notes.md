@@ -368,13 +368,13 @@ tt, ss_hot and ss_cold.
   fitted as a straight line in temperature to the solutions at the four corners (residuals under 0.11 V) lose tt
   and ss_hot. Without guesses on `gbpd` and `gcpd`, which sit across 0 V break sources from the guessed `gbp`
   and `gcp`, they solve the common-mode point at tt, ss_hot and ss_cold in op-only decks, ss_cold in the first
-  Newton loop (ff_cold was not run with this set). They still miss the p400 and kick points at ss_cold (op-only decks), where the outputs sit 0.4 V off the
-  common mode. The full run at ss_cold with the fitted set including `gbpd` and `gcpd`
+  Newton loop (ff_cold was not run with this set). In op-only decks they still miss the p400 and kick points at
+  ss_cold, where the outputs sit 0.4 V off the common mode. The full run at ss_cold with the fitted set including `gbpd` and `gcpd`
   (`build/holdop3_tf_ss_cold`, guesses set from `$temp` by `alterparam` and `reset`) passed every ac at the
   common-mode point and stopped at p400 with the outputs at 1.62 and 1.46 V. At that point its lowest margins
   are 75.17 deg (`nbst_diff_ph2_cm`) and 78.03 deg (`nbst_cm_ph2_cm`), the ss_cold figures of
   `build/holdop2/stab_sscold`, so those loops have not moved. The guesses in
-  `benches/stability.sp` are therefore unchanged.
+  `benches/stability.sp` are unchanged.
 
   `stability` with the reduced fixtures read:
 
