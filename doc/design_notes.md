@@ -376,6 +376,15 @@ tt, ss_hot and ss_cold.
   `build/holdop2/stab_sscold`, so those loops have not moved. The guesses in
   `benches/stability.sp` are unchanged.
 
+  Before the walk, three other changes were tried in op-only decks of the common-mode point (`build/opx`), each
+  with the old fixtures. Guesses of 0.9 V on the outputs and OTA outputs and 0.4 V on the summing nodes solved
+  ss_cold and ss_hot but lost tt, and the full run at ss_cold with them (`build/stab1_ss_cold`) then lost the
+  kick point. Guesses of 0.4 V on the 32 top plates as well lost ss_cold again. Inductors of 1 GH across the
+  1 GOhm and 100 MOhm servos of `held_dc_paths`, which pin the summing nodes and VCMFB at DC and leave the loops
+  alone above 1 Hz, did not make the first Newton loop pass at any corner. As diagnostics only, finer gmin
+  stepping (`gminsteps=100`) failed everywhere and the KLU solver solved tt and ss_cold but not ff_cold. None of
+  these went into the bench, so `stability` at ss_cold stays open after five attempts.
+
   `stability` with the reduced fixtures read:
 
   | Corner | pm_diff_deg | pm_cm_deg | Lowest differential loop | Lowest common-mode loop | Folder |
