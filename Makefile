@@ -6,10 +6,11 @@ VVP := build/vvp/dac_stimulus.vvp
 LAYOUT := build/layout/dac_array.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Split the cores between the two sign-off runs, so that no ngspice run waits for a core
+# Give the core every CPU and the array two more jobs, because the array's runs end in the first
+# hour and the core's long ff_cold runs come last in its queue
 CORES := $(shell nproc)
 ARRAY_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
-CORE_JOBS := $(shell echo $$(( $(CORES) > $(ARRAY_JOBS) ? $(CORES) - $(ARRAY_JOBS) : 1 )))
+CORE_JOBS := $(CORES)
 
 .PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings tone_ff_cold
 

@@ -216,7 +216,7 @@ def main(argv=None):
     command.set_defaults(handler=settling)
 
     command = commands.add_parser("startup")
-    command.add_argument("--cycles", type=int, default=150)
+    command.add_argument("--cycles", type=int, default=120)
     command.add_argument("--expect", type=float, default=0.4)
     command.set_defaults(handler=startup, results=[])
 

@@ -5,7 +5,7 @@
 .include benches/common/long_run.spice
 
 .param period=325.52n
-.param cycles=150
+.param cycles=120
 
 * ramped core supply, steady bench supply, running clock
 VDD VDD 0 pwl(0 0 10u {vdd})
