@@ -207,7 +207,7 @@ listed in the README.
      - Serious
      - Minimum-length switching devices everywhere, long devices only as static resistors
      - ``cost_probe`` (10 cycles, Newton iterations) at ff_cold against tt; ``tone`` and ``startup`` at ff_cold inside CI; ``clock_phases`` at every corner
-     - Open: the clock generator now uses minimum-length switching devices with res_high_po and MIM delays and meets its budget at every corner (``clock_phases``). A bisection with ideal stand-ins put the extra cost at ff_cold in the clock edges, in the clock generator and the switches it drives, and in the bench's inverter pairs; the bench now drives ELEM from single inverters and senses CLK and CLKD directly, and ``cost_probe`` needs 48,443 Newton iterations at ff_cold against 10,687 at tt (58,696 and 11,165 before). The tone at ff_cold still runs past its time-out in CI (signoff/pending); ``make tone_ff_cold`` runs it without one.
+     - Open: the clock generator now uses minimum-length switching devices with res_high_po and MIM delays and meets its budget at every corner (``clock_phases``). A bisection with ideal stand-ins put the extra cost at ff_cold in the clock edges, in the clock generator and the switches it drives, and in the bench's inverter pairs; the bench now drives ELEM from single inverters and senses CLK and CLKD directly, and ``cost_probe`` needs 48,443 Newton iterations at ff_cold against 10,687 at tt (58,696 and 11,165 before). The tone at ff_cold still runs past its time-out in CI (signoff/pending); ``make tone_ff_cold`` runs it without one and read 81.64 dB there in 104 minutes (4876707, same circuit).
    * - R3-6
      - The bootstrapped switch's inner node K follows the boosted gate to 3.3 V at ff_cold, so XMD sees 3.3 V
      - Serious

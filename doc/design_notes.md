@@ -111,6 +111,11 @@ and corner that showed them.
   gave the same count to the iteration, so no point reaches the iteration limit: the points at the edges converge
   slowly rather than fail. This is open.
 
+  The tone at ff_cold without CI's time-out (`make tone_ff_cold` on 4876707, the circuit as it stands, 577
+  cycles read as 512 after 64, run beside other jobs) reads 81.64 dB in-band SNDR with a fitted gain of 1.044 and
+  a corner of 100.0 kHz. It took 104 minutes, 10.8 s a cycle against 2.2 to 2.5 s at the other corners, so the
+  row meets its limit at ff_cold but cannot be read inside CI's 45-minute time-out.
+
 - `element_charge` drives ELEM from the selector RTL through the bench buffers, bit latches and decode of the
   whole core, as the tone does, and reads each element's plate voltages just before PH1E and PH2E fall. The
   charge it moves into the summing node is held against the reference, VCMI and summing-node voltages at the same
@@ -474,6 +479,10 @@ tt, ss_hot and ss_cold.
 - `startup` at tt and ss_hot gave no value in the signoff run of 2026-12-25, because ngspice's `d_cosim` printed
   two "time reversal in Icarus Shim VPI" errors in each run. The analog solver had stepped back after Icarus had
   advanced. The runs of the first cut, with a trtol of 1, printed none. This is open.
+  In the clean-clone CI run of a608f65, `startup` at tt stopped on one such error at 5.415 us, during the supply
+  ramp, and a 120-cycle copy on the schematic array (`build/startup120_tt`) stopped at 5.415 us too, so the extracted
+  array is not the cause. ss_hot and ss_cold ran through and read a final differential output of 0.412 V, the
+  extraction item of signoff/pending.
 
 ## Drawn array
 
