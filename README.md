@@ -21,29 +21,35 @@ at 3.072 MHz, from 1.62 V to 1.98 V and -40 C to 125 C.
 ## Results
 
 All figures are from the transistor netlists with the drawn array extracted (C only), from the clean-clone CI run
-`.ci/run` of commit 7bfd902 on 2026-12-25 (8 cores), which ran `signoff run` on `signoff/lightstepdac.toml` and
+`.ci/run` of commit a608f65 on 2026-12-25 (8 cores), which ran `signoff run` on `signoff/lightstepdac.toml` and
 `signoff/dac_array.toml` side by side. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
 -40 C) and ff_cold (1.98 V, -40 C), with the kit's high resistors and capacitors at the slow corners and low ones
 at ff_cold. CI repeats every row at every corner, and its figures are in `build/signoff/*/spec/table.md`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 85.13 dB | 82.57 dB | 84.26 dB | time-out | open at ff_cold |
-| Test mode, element error (`test_mode`) | at most 1% | 0.102% | 0.066% | 0.069% | 0.128% | met |
-| Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.077% to 0.113% | | | | met |
-| Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.102% | 0.066% | 0.069% | 0.128% | met (SIGNOFF PASS) |
-| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.4 ns | 134.2 ns | 102.2 ns | 87.7 ns | met |
+| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 86.68 dB | 92.75 dB | 81.76 dB | time-out in CI, 81.64 dB outside it | open at ff_cold |
+| Test mode, element error (`test_mode`) | at most 1% | 0.084% | 0.074% | 0.077% | 0.108% | met |
+| Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.052% to 0.120% | | | | met |
+| Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.084% | 0.074% | 0.077% | 0.108% | met (SIGNOFF PASS) |
+| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.5 ns | 134.1 ns | 102.2 ns | 87.8 ns | met |
 | Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | 73.6 | no value | 71.6 | open at ss_cold |
 | Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | 80.2 | no value | 78.7 | open at ss_cold |
-| Filter corner (`filter_step`) | 90 to 110 kHz | 100.2 kHz | 99.9 kHz | 100.5 kHz | 100.3 kHz | met |
-| In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 187.5 | 16.2 | 16.2 | 20.1 | open at tt |
-| Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.164 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | no value | no value | no value | unfinished | open |
-| Latched bits against ELEM (`bit_probe`, project row; 114 cycles in that run, 53 now) | 0 | 0 | 0 | 0 | 0 | met |
-| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.87 V | 1.67 V | 1.70 V | 2.10 V | open at ff_cold |
+| Filter corner (`filter_step`) | 90 to 110 kHz | 100.3 kHz | 99.9 kHz | 100.3 kHz | 100.4 kHz | met |
+| In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 17.7 | 16.2 | 16.2 | 20.1 | met |
+| Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.165 mW | | | | met |
+| Start-up from either rail (`startup`) | at most 30 us | ngspice error | no value | no value | STARTUP_FF | open |
+| Latched bits against ELEM (`bit_probe`, project row) | 0 | 0 | 0 | 0 | 0 | met |
+| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.91 V | 1.72 V | 1.71 V | 2.10 V | open at ff_cold |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
 | Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
 | Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |
+
+The tone at ff_cold needs about 10.8 s a cycle, so CI's 45-minute time-out stops it. `make tone_ff_cold` runs the
+same deck without a time-out, and on commit 4876707 (the same circuit) it read 81.64 dB in 104 minutes. The phase
+margins at ss_cold have no value because the held operating point of `stability` is not found there
+(`doc/design_notes.md`). Start-up at tt stopped on a `d_cosim` time reversal during the supply ramp, an ngspice
+error that the schematic array shows too.
 
 The drawn array passes DRC in both of the kit's decks and matches its schematic in LVS (`dac_array.toml`, same
 run). The power figure excludes the selector, which runs as RTL in `d_cosim`. The noise figure is an estimate:
@@ -58,12 +64,13 @@ everything else in the 20 kHz band counted as error. The modulator's in-band qua
 tone) is taken from a long ideal run.
 
 Start-up gives no value on the extracted array because its check holds the final differential output to 0.4 V
-within 8 mV, and the output settles at 0.412 to 0.414 V there. The extraction that `signoff` makes adds 11.4 fF
+within 8 mV, and the output settles at 0.412 V there (ss_hot and ss_cold). The extraction that `signoff` makes adds 11.4 fF
 across every MIM unit, and a lone kit MIM cell extracted with the kit's Magic rules shows the same capacitance. The
 kit's extraction style orders the MIM plane after metal 5, so the top plate does not shield metal 4 from metal 3,
 although the MIM model already holds the capacitance between the plates. The extracted array therefore reads about
 3% above its full scale, which the tone's fitted gain of 1.03 shows too. The row is open as a tool item, and
-`startup` on the schematic array stands in for it (14.66 us at tt and 15.96 us at ss_cold). Open rows and unbuilt
+`startup` on the schematic array stands in for it (14.66 us at tt and 15.96 us at ss_cold, run before the
+plate-select logic got its tie devices). Open rows and unbuilt
 parts are listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
 
 The drawn array is one Magic script, `layout/dac_array.tcl`, built from the kit's device generators: 16 unit
