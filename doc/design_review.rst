@@ -219,7 +219,7 @@ listed in the README.
      - Serious
      - A short tone record read against the ideal response to its codes (R3-4), and the clock generator of R3-5
      - ``tests/test_measure.py``: 1024-cycle and 512-cycle records within 1 dB of a 16,448-cycle record with the same distortion, noise and mismatch; CI time and CPU minutes of every bench in the README
-     - The tone bench runs 577 cycles (512 read after 64) instead of 2113, and the short-record tests pass within 0.45 dB for both lengths (pytest). CI still takes far over the 45-minute aim, because every whole-core run at ff_cold costs about five times tt (ci_time in signoff/pending).
+     - The tone bench runs 577 cycles (512 read after 64) instead of 2113, and the short-record tests pass within 0.45 dB for both lengths (pytest). CI still takes far over the 45-minute aim: the clean-clone run of a608f65 took 145 minutes on 8 cores, because every whole-core run at ff_cold costs about 4.5 times tt and start-up at ff_cold came late in the queue (ci_time in signoff/pending).
    * - R3-8
      - The CMFB block bench loaded VCMFB with 100 fF against about 8 pF of sink gates, so its gain and settling read eight times optimistic
      - Minor

@@ -38,7 +38,7 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 | Filter corner (`filter_step`) | 90 to 110 kHz | 100.3 kHz | 99.9 kHz | 100.3 kHz | 100.4 kHz | met |
 | In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 17.7 | 16.2 | 16.2 | 20.1 | met |
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.165 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | ngspice error | no value | no value | STARTUP_FF | open |
+| Start-up from either rail (`startup`) | at most 30 us | ngspice error | no value | no value | no value | open |
 | Latched bits against ELEM (`bit_probe`, project row) | 0 | 0 | 0 | 0 | 0 | met |
 | Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.91 V | 1.72 V | 1.71 V | 2.10 V | open at ff_cold |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
@@ -104,30 +104,30 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make tone_ff_cold` | the tone at ff_cold without CI's time-out (over an hour on one core) |
 
-The clean-clone CI run of 7bfd902 took about two hours on 8 cores, close to CI's limit, which is why two benches
-were shortened after it. Each ngspice run is single-threaded, and the two
-configurations ran side by side, so 8 to 12 runs shared the cores. Minutes of each bench in that run, summed over
-its corners and seeds (the wall time of each run):
+The clean-clone CI run of a608f65 took 145 minutes (8716 s) on 8 cores, with 6 jobs for the core and 2 for the array, and one
+outside run of the tone at ff_cold beside it for its first 48 minutes. Each ngspice run is single-threaded. Minutes
+of each bench in that run, summed over its corners and seeds (the wall time of each run):
 
 | Bench | Minutes | Longest run |
 |---|---|---|
-| `tone` | 127 plus 80 at ff_cold (time-out) | ff_cold, 80 (time-out); ss_cold, 44.9 |
-| `test_mode` | 119.5 | ff_cold, 40.0 |
-| `array_test_mode` (`dac_array.toml`) | 76.0 | ff_cold, 39.6 |
-| `stability` | 69.8 | ss_hot, 28.6 |
-| `startup` | 53.4 at tt, ss_hot and ss_cold, and over 60 at ff_cold | ff_cold, over 60 |
-| `filter_step` | 29.8 | ff_cold, 13.4 |
-| `bit_probe` | 28.3, and as much again for the planted latch fault | ff_cold, 17.4 |
-| `settling` | 27.4 | ff_cold, 10.8 |
-| `device_stress` | 6.1 | ff_cold, 3.7 |
-| `noise` | 5.2 | ss_hot, 1.5 |
-| `power` | 2.8 | tt, 2.8 |
+| `tone` | 64 plus 45 at ff_cold (time-out) | ff_cold, 45 (time-out); ss_hot, 22.4 |
+| `test_mode` | 89.5 | ff_cold, 32.0 |
+| `stability` | 77.9 | ff_cold, 30.9 |
+| `startup` (150 cycles then) | 45 plus 76 at ff_cold | ff_cold, 76 |
+| `array_test_mode` (`dac_array.toml`) | 56.7 | ff_cold, 31.1 |
+| `filter_step` | 27.6 | ff_cold, 12.8 |
+| `settling` | 22.1 | ff_cold, 8.1 |
+| `bit_probe` | 15.9, and about as much again for the planted latch fault | ff_cold, 9.7 |
+| `device_stress` | 7.1 | ff_cold, 4.1 |
+| `noise` | 5.0 | tt, 1.3 |
+| `power` | 3.2 | tt, 3.2 |
 
-A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and ss_cold with the extracted array beside the rest of CI,
-and about five times that at ff_cold, where the kit's MOS model needs many more Newton iterations at -40 C
-(`cost_probe`). After that run, `startup` went from 200 to 150 cycles and `bit_probe` from 120 to 60, to keep CI
-inside its two hours. Since then a leaner bench fixture has brought `cost_probe` at ff_cold from 5.3 to 4.5
-times its tt figure (`doc/design_notes.md`), and the times above predate it.
+`signoff` starts the benches in the order of the specification's rows, so `startup` at ff_cold began 58 minutes into
+that run and the planted fault's runs only after it. Since then `startup` reads 120 cycles (39 us, the last 10 us
+taken as its final value) and stops at a 40-minute time-out, which ends its ff_cold run without a figure, and the
+core's sign-off run gets as many jobs as there are CPUs. A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and
+ss_cold with the extracted array beside the rest of CI, and 10.8 s at ff_cold, where the kit's MOS model needs many
+more Newton iterations at -40 C (`cost_probe`, `doc/design_notes.md`).
 
 ## Operation
 
