@@ -189,7 +189,7 @@ listed in the README.
      - Serious
      - Booster loops designed for their place and their margins shown; the stability bench adds each booster loop and the main loops at +/-0.4 V a side, lowest margin as the row's figure
      - ``stability`` at every corner; ``settling`` at ss_hot
-     - Fixed for the NMOS boosters (71.6 to 73.6 degrees differential and 78.7 to 80.2 common mode at tt, ss_hot and ff_cold, the lowest of every loop and point in ``stability``). At ss_cold the held operating point is not found after five attempts, and its common-mode point alone reads 75.2 and 78.0 degrees (signoff/pending). ``settling`` at ss_hot reads 134.2 ns (extracted array, same run). The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
+     - Fixed for the NMOS boosters (71.6 to 73.6 degrees differential and 78.7 to 80.2 common mode at tt, ss_hot and ff_cold, the lowest of every loop and point in ``stability``). At ss_cold the held operating point is not found after five attempts, and its common-mode point alone reads 75.2 and 78.0 degrees (signoff/pending). ``settling`` at ss_hot reads 134.1 ns (extracted array, clean-clone CI run of a608f65). The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
    * - R3-3
      - Whole-core figures moved with solver settings by more than the 80 dB row allows (tt 86.7 against 90.1 dB with the step limit, ss_cold 22.9 dB under Gear against 64.3 dB under the trapezoidal rule), and startup printed time reversals of ``d_cosim``
      - Serious

@@ -48,8 +48,7 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 The tone at ff_cold needs about 10.8 s a cycle, so CI's 45-minute time-out stops it. `make tone_ff_cold` runs the
 same deck without a time-out, and on commit 4876707 (the same circuit) it read 81.64 dB in 104 minutes. The phase
 margins at ss_cold have no value because the held operating point of `stability` is not found there
-(`doc/design_notes.md`). Start-up at tt stopped on a `d_cosim` time reversal during the supply ramp, an ngspice
-error that the schematic array shows too.
+(`doc/design_notes.md`).
 
 The drawn array passes DRC in both of the kit's decks and matches its schematic in LVS (`dac_array.toml`, same
 run). The power figure excludes the selector, which runs as RTL in `d_cosim`. The noise figure is an estimate:
@@ -63,15 +62,15 @@ after 64 cycles of start (one period of the 6 kHz tone), with offset, gain, pole
 everything else in the 20 kHz band counted as error. The modulator's in-band quantisation noise (96.6 dB below the
 tone) is taken from a long ideal run.
 
-Start-up gives no value on the extracted array because its check holds the final differential output to 0.4 V
-within 8 mV, and the output settles at 0.412 V there (ss_hot and ss_cold). The extraction that `signoff` makes adds 11.4 fF
-across every MIM unit, and a lone kit MIM cell extracted with the kit's Magic rules shows the same capacitance. The
+Start-up at tt stopped on a `d_cosim` time reversal during the supply ramp, an ngspice error that the schematic
+array shows too. At the other corners it gives no value on the extracted array because its check holds the final
+differential output to 0.4 V within 8 mV, and the output settles at 0.412 V there (0.4175 V at ff_cold). The
+extraction that `signoff` makes adds 11.4 fF across every MIM unit, and a lone kit MIM cell extracted with the kit's Magic rules shows the same capacitance. The
 kit's extraction style orders the MIM plane after metal 5, so the top plate does not shield metal 4 from metal 3,
 although the MIM model already holds the capacitance between the plates. The extracted array therefore reads about
 3% above its full scale, which the tone's fitted gain of 1.03 shows too. The row is open as a tool item, and
 `startup` on the schematic array stands in for it (14.66 us at tt and 15.96 us at ss_cold, run before the
-plate-select logic got its tie devices). Open rows and unbuilt
-parts are listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
+plate-select logic got its tie devices). Open rows and unbuilt parts are listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
 
 The drawn array is one Magic script, `layout/dac_array.tcl`, built from the kit's device generators: 16 unit
 capacitors in a 6 x 6 common-centroid grid with a ring of 20 dummies, each element's negative unit the 180-degree
@@ -104,9 +103,9 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make tone_ff_cold` | the tone at ff_cold without CI's time-out (over an hour on one core) |
 
-The clean-clone CI run of a608f65 took 145 minutes (8716 s) on 8 cores, with 6 jobs for the core and 2 for the array, and one
-outside run of the tone at ff_cold beside it for its first 48 minutes. Each ngspice run is single-threaded. Minutes
-of each bench in that run, summed over its corners and seeds (the wall time of each run):
+The clean-clone CI run of a608f65 took 145 minutes (8716 s) on 8 cores, with 6 jobs for the core and 2 for the
+array, and one outside run of the tone at ff_cold beside it for its first 48 minutes. Each ngspice run is
+single-threaded. Minutes of each bench in that run, summed over its corners and seeds (the wall time of each run):
 
 | Bench | Minutes | Longest run |
 |---|---|---|
@@ -122,8 +121,8 @@ of each bench in that run, summed over its corners and seeds (the wall time of e
 | `noise` | 5.0 | tt, 1.3 |
 | `power` | 3.2 | tt, 3.2 |
 
-`signoff` starts the benches in the order of the specification's rows, so `startup` at ff_cold began 58 minutes into
-that run and the planted fault's runs only after it. Since then `startup` reads 120 cycles (39 us, the last 10 us
+`signoff` starts the benches in the order of the specification's rows, so `startup` at ff_cold began 58 minutes
+into that run and the planted fault's runs only after it. Since then `startup` reads 120 cycles (39 us, the last 10 us
 taken as its final value) and stops at a 40-minute time-out, which ends its ff_cold run without a figure, and the
 core's sign-off run gets as many jobs as there are CPUs. A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and
 ss_cold with the extracted array beside the rest of CI, and 10.8 s at ff_cold, where the kit's MOS model needs many
