@@ -65,12 +65,13 @@ tone) is taken from a long ideal run.
 Start-up at tt stopped on a `d_cosim` time reversal during the supply ramp, an ngspice error that the schematic
 array shows too. At the other corners it gives no value on the extracted array because its check holds the final
 differential output to 0.4 V within 8 mV, and the output settles at 0.412 V there (0.4175 V at ff_cold). The
-extraction that `signoff` makes adds 11.4 fF across every MIM unit, and a lone kit MIM cell extracted with the kit's Magic rules shows the same capacitance. The
-kit's extraction style orders the MIM plane after metal 5, so the top plate does not shield metal 4 from metal 3,
-although the MIM model already holds the capacitance between the plates. The extracted array therefore reads about
-3% above its full scale, which the tone's fitted gain of 1.03 shows too. The row is open as a tool item, and
-`startup` on the schematic array stands in for it (14.66 us at tt and 15.96 us at ss_cold, run before the
-plate-select logic got its tie devices). Open rows and unbuilt parts are listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
+extraction that `signoff` makes adds 11.4 fF across every MIM unit, and a lone kit MIM cell extracted with the
+kit's Magic rules shows the same capacitance. The kit's extraction style orders the MIM plane after metal 5, so the
+top plate does not shield metal 4 from metal 3, although the MIM model already holds the capacitance between the
+plates. The extracted array therefore reads about 3% above its full scale, which the tone's fitted gain of 1.03
+shows too. The row is open as a tool item, and `startup` on the schematic array stands in for it (14.66 us at tt
+and 15.96 us at ss_cold, run before the plate-select logic got its tie devices). Open rows and unbuilt parts are
+listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
 
 The drawn array is one Magic script, `layout/dac_array.tcl`, built from the kit's device generators: 16 unit
 capacitors in a 6 x 6 common-centroid grid with a ring of 20 dummies, each element's negative unit the 180-degree
