@@ -14,9 +14,36 @@ Vclk CLK_SOURCE 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 Rclk CLK_SOURCE CLK 50
 Vreset RESET_N 0 pwl(0 0 2u 0 2.001u {vdd})
 
-* static code 6 for both cores
-.model stimulus d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/dac_stimulus.vvp" "+mode:step" "+code_start:6" "+code_final:6"]
-Xelements VBENCH 0 CLK CLKD_LOW RESET_N E0 E1 E2 E3 E4 E5 E6 E7 bench_elements
+* Static code 6 for both cores. Under a steady code 6 the selector's pointer steps 0, 6, 4, 2, so its
+* pattern repeats every four cycles with one element pair off in each: 6 and 7 in the first, then 4 and 5,
+* 2 and 3, 0 and 1. A ring of four flip-flops on CLKD makes that pattern with the selector's timing (a new
+* pattern at each CLKD rise, through the same bridge and drivers as bench_elements). It stands in for the
+* selector in d_cosim, whose Icarus shim stopped this run on a time reversal while the supply ramped. Until
+* the reset ends the ring holds the first pattern, where the selector holds code 4; the supply is below
+* 0.4 V then.
+.subckt startup_elements VDD VSS CLKD RESET_N ELEM0 ELEM1 ELEM2 ELEM3 ELEM4 ELEM5 ELEM6 ELEM7
+Cclkd_pin CLKD VSS 20f
+Asense [RESET_N CLKD] [DRESET_N DCLKD] sense_bridge
+Areset DRESET_N DRESET reset_inverter
+Aring0 DQ3 DCLKD DRESET NULL DQ0 DQ0B ring_flop
+Aring1 DQ0 DCLKD NULL DRESET DQ1 DQ1B ring_flop
+Aring2 DQ1 DCLKD NULL DRESET DQ2 DQ2B ring_flop
+Aring3 DQ2 DCLKD NULL DRESET DQ3 DQ3B ring_flop
+Adrive [DQ3B DQ3B DQ2B DQ2B DQ1B DQ1B DQ0B DQ0B] [B0 B1 B2 B3 B4 B5 B6 B7] drive_bridge
+Xb0 VDD VSS B0 ELEM0 bench_driver
+Xb1 VDD VSS B1 ELEM1 bench_driver
+Xb2 VDD VSS B2 ELEM2 bench_driver
+Xb3 VDD VSS B3 ELEM3 bench_driver
+Xb4 VDD VSS B4 ELEM4 bench_driver
+Xb5 VDD VSS B5 ELEM5 bench_driver
+Xb6 VDD VSS B6 ELEM6 bench_driver
+Xb7 VDD VSS B7 ELEM7 bench_driver
+.model sense_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model reset_inverter d_inverter rise_delay=1p fall_delay=1p
+.model ring_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p
+.model drive_bridge dac_bridge out_low={vdd} out_high=0 t_rise=1n t_fall=1n
+.ends startup_elements
+Xelements VBENCH 0 CLKD_LOW RESET_N E0 E1 E2 E3 E4 E5 E6 E7 startup_elements
 
 * core starting with its outputs at ground
 Xref_low VDD 0 VREFP_L VREFN_L VCM_L VCMI_L IBIAS_L bench_references ramp=10u
