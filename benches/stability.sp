@@ -137,24 +137,41 @@ foreach pt 1 2 3 4
   alter vsumset dc = $vsum
   destroy all
 
-  * operating point and its sanity
-  * wrong starts at 1 in the constant plot, which every plot sees, so an op that gives no plot fails the check
-  let wrong = 1
-  op
-  let vddv = v(vdd)
-  let vhalf = $vod / 2
-  let wrong = (v(xcore1.ph1) lt 0.9 * vddv) + (v(xcore1.ph2) gt 0.1 * vddv)
-  let wrong = wrong + (v(xcore2.ph2) lt 0.9 * vddv) + (v(xcore2.ph1) gt 0.1 * vddv)
-  let wrong = wrong + (abs(v(outp1) - 0.9 - vhalf) gt 0.05) + (abs(v(outn1) - 0.9 + vhalf) gt 0.05)
-  let wrong = wrong + (abs(v(outp2) - 0.9 - vhalf) gt 0.05) + (abs(v(outn2) - 0.9 + vhalf) gt 0.05)
-  let vsumcm = 0.4 + $vsum
-  let wrong = wrong + (abs((v(xcore1.sump) + v(xcore1.sumn)) / 2 - vsumcm) gt 0.02)
-  let wrong = wrong + (abs((v(xcore2.sump) + v(xcore2.sumn)) / 2 - vsumcm) gt 0.02)
-  foreach k 0 1 2 3
-    let wrong = wrong + (v(xcore2.xselect.bit{$k}) lt 0.9 * vddv) + (v(xcore1.xselect.bit{$k}) lt 0.9 * vddv)
-  end
-  foreach k 4 5 6 7
-    let wrong = wrong + (v(xcore2.xselect.bit{$k}) gt 0.1 * vddv) + (v(xcore1.xselect.bit{$k}) gt 0.1 * vddv)
+  * operating point and its sanity, solved by Sparse 1.3 and, where that fails, by KLU
+  * The two solvers pivot differently, so their gmin and source stepping end in different places. In
+  * op-only decks Sparse lost the common-mode point at ss_cold (its transient fallback stopped with the
+  * outputs at 1.55 V), where KLU solved all four points; KLU lost the three points off the common mode at
+  * ss_hot, where Sparse solves them. Whichever solves a point is used for its ac runs, and each ac is
+  * checked against the checked point by its devices below.
+  set solved = 0
+  foreach solver sparse klu
+    if $solved = 0
+      option $solver
+      destroy all
+      * wrong starts at 1 in the constant plot, which every plot sees, so an op that gives no plot fails
+      let wrong = 1
+      op
+      let vddv = v(vdd)
+      let vhalf = $vod / 2
+      let wrong = (v(xcore1.ph1) lt 0.9 * vddv) + (v(xcore1.ph2) gt 0.1 * vddv)
+      let wrong = wrong + (v(xcore2.ph2) lt 0.9 * vddv) + (v(xcore2.ph1) gt 0.1 * vddv)
+      let wrong = wrong + (abs(v(outp1) - 0.9 - vhalf) gt 0.05) + (abs(v(outn1) - 0.9 + vhalf) gt 0.05)
+      let wrong = wrong + (abs(v(outp2) - 0.9 - vhalf) gt 0.05) + (abs(v(outn2) - 0.9 + vhalf) gt 0.05)
+      let vsumcm = 0.4 + $vsum
+      let wrong = wrong + (abs((v(xcore1.sump) + v(xcore1.sumn)) / 2 - vsumcm) gt 0.02)
+      let wrong = wrong + (abs((v(xcore2.sump) + v(xcore2.sumn)) / 2 - vsumcm) gt 0.02)
+      foreach k 0 1 2 3
+        let wrong = wrong + (v(xcore2.xselect.bit{$k}) lt 0.9 * vddv) + (v(xcore1.xselect.bit{$k}) lt 0.9 * vddv)
+      end
+      foreach k 4 5 6 7
+        let wrong = wrong + (v(xcore2.xselect.bit{$k}) gt 0.1 * vddv) + (v(xcore1.xselect.bit{$k}) gt 0.1 * vddv)
+      end
+      if wrong eq 0
+        set solved = 1
+      else
+        echo point $point: the operating point by $solver is out of range
+      end
+    end
   end
   echo point $point: outputs $&v(outp1) $&v(outn1) / $&v(outp2) $&v(outn2)
   echo point $point: summing nodes $&v(xcore1.sump) $&v(xcore1.sumn) / $&v(xcore2.sump) $&v(xcore2.sumn)
