@@ -189,13 +189,13 @@ listed in the README.
      - Serious
      - Booster loops designed for their place and their margins shown; the stability bench adds each booster loop and the main loops at +/-0.4 V a side, lowest margin as the row's figure
      - ``stability`` at every corner; ``settling`` at ss_hot
-     - Fixed for the NMOS boosters (71.6 to 73.6 degrees differential and 78.7 to 80.2 common mode at tt, ss_hot and ff_cold, the lowest of every loop and point in ``stability``). At ss_cold the held operating point is not found after five attempts, and its common-mode point alone reads 75.2 and 78.0 degrees (signoff/pending). ``settling`` at ss_hot reads 134.1 ns (extracted array, clean-clone CI run of a608f65). The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
+     - Fixed for the NMOS boosters (71.6 to 73.6 degrees differential and 78.7 to 80.2 common mode at tt, ss_hot and ff_cold, the lowest of every loop and point in ``stability``). At ss_cold the held operating point, lost by the Sparse solver, is now solved by KLU where Sparse fails, and reads 75.2 and 78.0 degrees (``signoff sim stability --corner ss_cold``, extracted array, 2026-12-26). ``settling`` at ss_hot reads 134.1 ns (extracted array, clean-clone CI run of a608f65). The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
    * - R3-3
      - Whole-core figures moved with solver settings by more than the 80 dB row allows (tt 86.7 against 90.1 dB with the step limit, ss_cold 22.9 dB under Gear against 64.3 dB under the trapezoidal rule), and startup printed time reversals of ``d_cosim``
      - Serious
      - A reference run (default tolerances, 1 ns step limit, both methods) of a 300-cycle tone at tt and ss_cold; the long-run settings stand if the in-band cycle-mean difference stays under 13 uV rms and the methods agree; no run prints an ngspice error
      - ``make convergence`` (scripts/convergence.py), result in doc/design_notes.md
-     - Open: at tt the long-run settings stay within 10 uV in band of the references, and the two references agree within 3 uV; at ss_cold the references agree within 1.4 uV but the long-run settings differ by 52 uV, and under the trapezoidal rule print time reversals (long_run_settings in signoff/pending).
+     - Open: at tt the long-run settings stay within 10 uV in band of the references, and the two references agree within 3 uV; at ss_cold the references agree within 1.4 uV but the long-run settings differ by 52 uV, and under the trapezoidal rule print time reversals (long_run_settings in signoff/pending). ``startup`` no longer uses ``d_cosim``: a static code needs no selector, so a ring of XSPICE flip-flops makes the selector's pattern, and the run at tt that stopped on a time reversal now runs through without an ngspice error.
    * - R3-4
      - The SNDR measure counted 6 of the 13 in-band bins, so unshaped in-band error read 1.3 to 8.1 dB high
      - Serious

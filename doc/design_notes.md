@@ -389,6 +389,20 @@ tt, ss_hot and ss_cold.
   alone above 1 Hz, did not make the first Newton loop pass at any corner. As diagnostics only, finer gmin
   stepping (`gminsteps=100`) failed everywhere and the KLU solver solved tt and ss_cold but not ff_cold. None of
   these went into the bench, so `stability` at ss_cold stays open after five attempts.
+- Sixth attempt, taken: the two linear solvers of ngspice pivot differently, and their gmin and source stepping
+  end in different places. Op-only decks of the held bench (2026-12-26, one per point, corner and solver) found
+  that KLU solves the common-mode point at every corner (2,457 to 3,267 iterations, 5 to 13 s) and all four
+  points at ss_cold and ff_cold, but loses the three points off the common mode at ss_hot and the kicked point
+  at tt, where its transient fallback ran for over a minute (ss_hot) and over five minutes (tt). Sparse 1.3 solves every point at tt, ss_hot and ff_cold
+  (the CI runs) and loses the common-mode point at ss_cold, where its transient fallback stops with the outputs
+  at 1.55 V. `stability` now solves each point with Sparse and, when the operating point check fails, again
+  with KLU, which then serves that point's ac runs; every ac is still checked against the checked point by its
+  device voltages. `signoff sim stability --corner ss_cold` (12 minutes) took KLU at all four points, passed
+  every check and read 75.17 deg differential (`nbst_diff_ph2_cm`) and 78.03 deg common mode (`nbst_cm_ph2_cm`),
+  the figures of the common-mode point alone. A run with KLU at every point read 71.59 and 78.71 deg at ff_cold
+  in 12.7 minutes, against 31 minutes with Sparse, the same figures to the printed digits. Both rows are met at
+  every corner. The transient fallback of `op` is not a DC solution; the operating point check and the device
+  check of every ac are what keep it out of the figures.
 
   `stability` with the reduced fixtures read:
 
@@ -483,6 +497,13 @@ tt, ss_hot and ss_cold.
   ramp, and a 120-cycle copy on the schematic array (`build/startup120_tt`) stopped at 5.415 us too, so the extracted
   array is not the cause. ss_hot and ss_cold ran through and read a final differential output of 0.412 V, the
   extraction item of signoff/pending.
+  Fixed in the bench: a static code needs no selector, so `startup` now makes the selector's pattern for code 6
+  (pointer 0, 6, 4, 2, one element pair off in each of four cycles) with a ring of four XSPICE flip-flops on
+  CLKD, through the same bridge and element drivers, and has no `d_cosim` instance. On the extracted array
+  (`signoff sim startup --corner tt`, 2026-12-26) it ran through in 9.5 minutes with no ngspice error and read a
+  final differential output of 0.4143 V and common mode of 0.907 V, so the row now stops only on the extraction
+  item. At ff_cold the same run reached its 40-minute time-out beside three other runs: its two cores need about
+  45 minutes at the ff_cold cost of a whole-core cycle, so it stays without a figure in CI.
 
 ## Drawn array
 
