@@ -12,7 +12,7 @@ CORES := $(shell nproc)
 ARRAY_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
 CORE_JOBS := $(CORES)
 
-.PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings tone_ff_cold
+.PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings tone_ff_cold startup_ff_cold
 
 all: layout tone
 
@@ -85,3 +85,7 @@ crossings: $(VVP)
 # The tone at ff_cold without CI's time-out, outside CI
 tone_ff_cold: $(VVP) $(LAYOUT)
 	signoff sim signoff/long/tone.toml tone_long --corner ff_cold --out build/tone_ff_cold
+
+# Start-up at ff_cold without CI's time-out, outside CI
+startup_ff_cold: $(LAYOUT)
+	signoff sim signoff/long/startup.toml startup_long --corner ff_cold --out build/startup_ff_cold

@@ -21,7 +21,7 @@ at 3.072 MHz, from 1.62 V to 1.98 V and -40 C to 125 C.
 ## Results
 
 All figures are from the transistor netlists with the drawn array extracted (C only), from the clean-clone CI run
-`.ci/run` of commit a608f65 on 2026-12-25 (8 cores), which ran `signoff run` on `signoff/lightstepdac.toml` and
+`.ci/run` of commit aa7421c on 2026-12-26 (8 cores), which ran `signoff run` on `signoff/lightstepdac.toml` and
 `signoff/dac_array.toml` side by side. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
 -40 C) and ff_cold (1.98 V, -40 C), with the kit's high resistors and capacitors at the slow corners and low ones
 at ff_cold. CI repeats every row at every corner, and its figures are in `build/signoff/*/spec/table.md`.
@@ -33,12 +33,12 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 | Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.052% to 0.120% | | | | met |
 | Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.084% | 0.074% | 0.077% | 0.108% | met (SIGNOFF PASS) |
 | Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.5 ns | 134.1 ns | 102.2 ns | 87.8 ns | met |
-| Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | 73.6 | no value | 71.6 | open at ss_cold |
-| Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | 80.2 | no value | 78.7 | open at ss_cold |
+| Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | 73.6 | 75.2 | 71.6 | met |
+| Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | 80.2 | 78.0 | 78.7 | met |
 | Filter corner (`filter_step`) | 90 to 110 kHz | 100.3 kHz | 99.9 kHz | 100.3 kHz | 100.4 kHz | met |
 | In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 17.7 | 16.2 | 16.2 | 20.1 | met |
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.165 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | ngspice error | no value | no value | no value | open |
+| Start-up from either rail (`startup`) | at most 30 us | no value (final 0.414 V) | no value (0.412 V) | no value (0.412 V) | time-out in CI | open (tool item); schematic array 14.66 us at tt, 15.96 us at ss_cold |
 | Latched bits against ELEM (`bit_probe`, project row) | 0 | 0 | 0 | 0 | 0 | met |
 | Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.91 V | 1.72 V | 1.71 V | 2.10 V | open at ff_cold |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
@@ -46,9 +46,9 @@ at ff_cold. CI repeats every row at every corner, and its figures are in `build/
 | Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |
 
 The tone at ff_cold needs about 10.8 s a cycle, so CI's 45-minute time-out stops it. `make tone_ff_cold` runs the
-same deck without a time-out, and on commit 4876707 (the same circuit) it read 81.64 dB in 104 minutes. The phase
-margins at ss_cold have no value because the held operating point of `stability` is not found there
-(`doc/design_notes.md`).
+same deck without a time-out, and on commit 4876707 (the same circuit) it read 81.64 dB in 104 minutes. The
+held operating points of `stability` are solved by ngspice's Sparse solver, and by KLU where Sparse fails (all four
+points at ss_cold, `doc/design_notes.md`).
 
 The drawn array passes DRC in both of the kit's decks and matches its schematic in LVS (`dac_array.toml`, same
 run). The power figure excludes the selector, which runs as RTL in `d_cosim`. The noise figure is an estimate:
@@ -62,15 +62,17 @@ after 64 cycles of start (one period of the 6 kHz tone), with offset, gain, pole
 everything else in the 20 kHz band counted as error. The modulator's in-band quantisation noise (96.6 dB below the
 tone) is taken from a long ideal run.
 
-Start-up at tt stopped on a `d_cosim` time reversal during the supply ramp, an ngspice error that the schematic
-array shows too. At the other corners it gives no value on the extracted array because its check holds the final
-differential output to 0.4 V within 8 mV, and the output settles at 0.412 V there (0.4175 V at ff_cold). The
-extraction that `signoff` makes adds 11.4 fF across every MIM unit, and a lone kit MIM cell extracted with the
-kit's Magic rules shows the same capacitance. The kit's extraction style orders the MIM plane after metal 5, so the
-top plate does not shield metal 4 from metal 3, although the MIM model already holds the capacitance between the
-plates. The extracted array therefore reads about 3% above its full scale, which the tone's fitted gain of 1.03
-shows too. The row is open as a tool item, and `startup` on the schematic array stands in for it (14.66 us at tt
-and 15.96 us at ss_cold, run before the plate-select logic got its tie devices). Open rows and unbuilt parts are
+Start-up gives no value on the extracted array because its check holds the final differential output to 0.4 V
+within 8 mV, and the output settles at 0.414 V at tt and 0.412 V at ss_hot and ss_cold. The extraction that
+`signoff` makes adds 11.4 fF across every MIM unit, and a lone kit MIM cell extracted with the kit's Magic rules
+shows the same capacitance. The kit's extraction style orders the MIM plane after metal 5, so the top plate does
+not shield metal 4 from metal 3, although the MIM model already holds the capacitance between the plates. The
+extracted array therefore reads about 3% above its full scale, which the tone's fitted gain of 1.03 shows too.
+The row is open as a tool item, and `startup` on the schematic array stands in for it: 14.66 us at tt and
+15.96 us at ss_cold, final differential output 0.396 V (`signoff sim --schematic`, 2026-12-26). At ff_cold its
+two whole cores need about 45 minutes, past the bench's 30-minute time-out; `make startup_ff_cold` runs it without one.
+The bench makes its static code 6 with a ring of flip-flops in place of the selector in `d_cosim`, whose Icarus
+shim had stopped the run at tt on a time reversal during the supply ramp. Open rows and unbuilt parts are
 listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
 
 The drawn array is one Magic script, `layout/dac_array.tcl`, built from the kit's device generators: 16 unit
@@ -103,31 +105,32 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 | `make budget_mismatch` | test mode with the unit capacitors drawn at the budgeted 0.25%, five fixed seeds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make tone_ff_cold` | the tone at ff_cold without CI's time-out (over an hour on one core) |
+| `make startup_ff_cold` | start-up at ff_cold without CI's time-out (about 45 minutes on one core) |
 
-The clean-clone CI run of a608f65 took 145 minutes (8716 s) on 8 cores, with 6 jobs for the core and 2 for the
-array, and one outside run of the tone at ff_cold beside it for its first 48 minutes. Each ngspice run is
+The clean-clone CI run of aa7421c took 94 minutes (5613 s) on 8 cores, with 8 jobs for the core and 2 for the
+array, and one outside run (`make startup_ff_cold`) beside it for its last 31 minutes. Each ngspice run is
 single-threaded. Minutes of each bench in that run, summed over its corners and seeds (the wall time of each run):
 
 | Bench | Minutes | Longest run |
 |---|---|---|
-| `tone` | 64 plus 45 at ff_cold (time-out) | ff_cold, 45 (time-out); ss_hot, 22.4 |
-| `test_mode` | 89.5 | ff_cold, 32.0 |
-| `stability` | 77.9 | ff_cold, 30.9 |
-| `startup` (150 cycles then) | 45 plus 76 at ff_cold | ff_cold, 76 |
-| `array_test_mode` (`dac_array.toml`) | 56.7 | ff_cold, 31.1 |
-| `filter_step` | 27.6 | ff_cold, 12.8 |
-| `settling` | 22.1 | ff_cold, 8.1 |
-| `bit_probe` | 15.9, and about as much again for the planted latch fault | ff_cold, 9.7 |
-| `device_stress` | 7.1 | ff_cold, 4.1 |
-| `noise` | 5.0 | tt, 1.3 |
-| `power` | 3.2 | tt, 3.2 |
+| `tone` | 67.5 plus 45 at ff_cold (time-out) | ff_cold, 45 (time-out); ss_hot, 22.8 |
+| `test_mode` | 109.2 | ff_cold, 39.6 |
+| `stability` | 106.7 | ff_cold, 31.6 |
+| `startup` | 68.7, with 40 at ff_cold (time-out) | ff_cold, 40 (time-out); tt, 10.4 |
+| `array_test_mode` (`dac_array.toml`) | 65.1 | ff_cold, 38.5 |
+| `filter_step` | 34.5 | ff_cold, 14.0 |
+| `settling` | 25.7 | ff_cold, 10.0 |
+| `bit_probe` | 13.5, and 12.6 for the planted latch fault | ff_cold, 7.9 |
+| `device_stress` | 5.3 | ff_cold, 3.2 |
+| `noise` | 5.4 | tt, 1.7 |
+| `power` | 3.8 | tt, 3.8 |
 
-`signoff` starts the benches in the order of the specification's rows, so `startup` at ff_cold began 58 minutes
-into that run and the planted fault's runs only after it. Since then `startup` reads 120 cycles (39 us, the last 10 us
-taken as its final value) and stops at a 40-minute time-out, which ends its ff_cold run without a figure, and the
-core's sign-off run gets as many jobs as there are CPUs. A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and
-ss_cold with the extracted array beside the rest of CI, and 10.8 s at ff_cold, where the kit's MOS model needs many
-more Newton iterations at -40 C (`cost_probe`, `doc/design_notes.md`).
+`signoff` starts the benches in the order of the specification's rows and runs the planted fault after them, so
+`startup` at ff_cold began 47 minutes into that run, ran into its 40-minute time-out, and the fault's runs came
+last. Since then the start-up time-out is 30 minutes, which ends that run 10 minutes sooner; the other corners of
+`startup` take about 10 minutes. A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and ss_cold with the extracted
+array beside the rest of CI, and 10.8 s at ff_cold, where the kit's MOS model needs many more Newton iterations at
+-40 C (`cost_probe`, `doc/design_notes.md`).
 
 ## Operation
 
