@@ -70,7 +70,8 @@ not shield metal 4 from metal 3, although the MIM model already holds the capaci
 extracted array therefore reads about 3% above its full scale, which the tone's fitted gain of 1.03 shows too.
 The row is open as a tool item, and `startup` on the schematic array stands in for it: 14.66 us at tt and
 15.96 us at ss_cold, final differential output 0.396 V (`signoff sim --schematic`, 2026-12-26). At ff_cold its
-two whole cores need about 45 minutes, past the bench's 30-minute time-out; `make startup_ff_cold` runs it without one.
+two whole cores need 37 to over 40 minutes, past the bench's 30-minute time-out; `make startup_ff_cold` ran it
+without one in 37 minutes, to 0.4175 V and a settling time of 15.31 us against its own final values.
 The bench makes its static code 6 with a ring of flip-flops in place of the selector in `d_cosim`, whose Icarus
 shim had stopped the run at tt on a time reversal during the supply ramp. Open rows and unbuilt parts are
 listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
@@ -105,7 +106,7 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 | `make budget_mismatch` | test mode with the unit capacitors drawn at the budgeted 0.25%, five fixed seeds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make tone_ff_cold` | the tone at ff_cold without CI's time-out (over an hour on one core) |
-| `make startup_ff_cold` | start-up at ff_cold without CI's time-out (about 45 minutes on one core) |
+| `make startup_ff_cold` | start-up at ff_cold without CI's time-out (37 minutes on one core) |
 
 The clean-clone CI run of aa7421c took 94 minutes (5613 s) on 8 cores, with 8 jobs for the core and 2 for the
 array, and one outside run (`make startup_ff_cold`) beside it for its last 31 minutes. Each ngspice run is

@@ -502,8 +502,13 @@ tt, ss_hot and ss_cold.
   CLKD, through the same bridge and element drivers, and has no `d_cosim` instance. On the extracted array
   (`signoff sim startup --corner tt`, 2026-12-26) it ran through in 9.5 minutes with no ngspice error and read a
   final differential output of 0.4143 V and common mode of 0.907 V, so the row now stops only on the extraction
-  item. At ff_cold the same run reached its 40-minute time-out beside three other runs: its two cores need about
-  45 minutes at the ff_cold cost of a whole-core cycle, so it stays without a figure in CI.
+  item. At ff_cold the same run reached its 40-minute time-out beside three other runs, and again in the
+  clean-clone CI run of aa7421c, where it began 47 minutes in. Without a time-out (`make startup_ff_cold`,
+  2026-12-26, beside the last half hour of that CI run) it ran through in 37 minutes with no ngspice error and
+  stopped at the final-value check with 0.4175 V differential and 0.910 V common mode. Against its own final
+  values the same record settles in 15.31 us from the low rail and 14.33 us from the high rail (the post's
+  `cycle_settle` run by hand on `build/startup_ff_cold`). CI's start-up time-out is now 30 minutes, so the
+  ff_cold run ends without a figure there sooner.
 
 ## Drawn array
 
