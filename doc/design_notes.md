@@ -115,6 +115,23 @@ and corner that showed them.
   cycles read as 512 after 64, run beside other jobs) reads 81.64 dB in-band SNDR with a fitted gain of 1.044 and
   a corner of 100.0 kHz. It took 104 minutes, 10.8 s a cycle against 2.2 to 2.5 s at the other corners, so the
   row meets its limit at ff_cold but cannot be read inside CI's 45-minute time-out.
+- The cost at ff_cold comes from the kit's NMOS model bins, not from the circuit's edges. A lone kit inverter
+  (NMOS 1/0.15, PMOS 2/0.15, unloaded) driven by a 1 ns edge for ten cycles needs 4,194 Newton iterations at ff
+  and -40 C against 2,088 at 27 C; at tt and ss, -40 C costs what 27 C does, and an NMOS with a resistor load
+  shows the extra cost where a PMOS with one does not. Over the NMOS widths at L = 0.15 um, 0.42 to 0.74 um cost
+  2,055 to 2,121 iterations at ff and -40 C, and 0.84, 1, 1.5, 2, 3, 4, 5 and 7 um cost 3,294 to 5,754; L = 0.17
+  um and longer cost about 2,100 at 1 and 3 um (5 um at 0.18 um costs 3,542 again), and a 2 or 3 um device in
+  four fingers costs 2,068 and 2,133, since the kit bins by the width of a finger (small decks, 2026-12-26).
+  A trial on a copy of the tree split every NMOS of 0.84 um and wider at L = 0.15 um outside the drawn array
+  (clock generator, plate-select logic, bootstrapped switches, CMFB, feedback switches and the bench drivers)
+  into fingers of at most 0.74 um, with the diffusion values of one finger. A 10-cycle `cost_probe` at ff_cold
+  then needed 11,873 Newton iterations on the extracted array against 48,443, and `tone` at ff_cold read
+  81.67 dB in 17.5 minutes (1.81 s a cycle) against 104 minutes. In the same trial `tone` read 85.51 dB at tt
+  (86.68 before) and 80.83 dB at ss_hot (92.75 before), `stability` 73.6/80.2 deg at ss_hot, 75.2/78.0 at
+  ss_cold and 71.6/78.7 at ff_cold, `bit_probe` no error at ff_cold and `device_stress` 2.106 V at ff_cold and
+  1.914 V at tt (`signoff sim`, folders `build/v_*` of the trial). The 12 dB lost at ss_hot is not explained
+  yet, so the split is not taken; the devices whose bins change at ss and 125 C, the feedback and CMFB
+  switches first, are where to look next.
 
 - `element_charge` drives ELEM from the selector RTL through the bench buffers, bit latches and decode of the
   whole core, as the tone does, and reads each element's plate voltages just before PH1E and PH2E fall. The
