@@ -128,8 +128,8 @@ single-threaded. Minutes of each bench in that run, summed over its corners and 
 
 `signoff` starts the benches in the order of the specification's rows and runs the planted fault after them, so
 `startup` at ff_cold began 47 minutes into that run, ran into its 40-minute time-out, and the fault's runs came
-last. Since then the start-up time-out is 30 minutes, which ends that run 10 minutes sooner; the other corners of
-`startup` take about 10 minutes. A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and ss_cold with the extracted
+last. Since then the start-up time-out is 30 minutes, and the clean-clone CI run of 3c15ece, with nothing beside
+the clone, took 83 minutes (5000 s) on 8 cores; the other corners of `startup` take about 10 minutes. A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and ss_cold with the extracted
 array beside the rest of CI, and 10.8 s at ff_cold, where the kit's MOS model needs many more Newton iterations at
 -40 C (`cost_probe`, `doc/design_notes.md`).
 

@@ -130,8 +130,10 @@ and corner that showed them.
   (86.68 before) and 80.83 dB at ss_hot (92.75 before), `stability` 73.6/80.2 deg at ss_hot, 75.2/78.0 at
   ss_cold and 71.6/78.7 at ff_cold, `bit_probe` no error at ff_cold and `device_stress` 2.106 V at ff_cold and
   1.914 V at tt (`signoff sim`, folders `build/v_*` of the trial). The 12 dB lost at ss_hot is not explained
-  yet, so the split is not taken; the devices whose bins change at ss and 125 C, the feedback and CMFB
-  switches first, are where to look next.
+  yet, so the split is not taken. The devices that sit on the summing nodes are the first suspects: the split
+  took the feedback network's bottom-plate switches to the summing nodes and VCMI (XSBP1, XSBP2, XSBN1, XSBN2,
+  8 um lvt) from two fingers of 4 um to eleven of 0.73 um, into another bin, whose leakage and charge at 125 C
+  were not compared; the CMFB switches (1 um lvt, now two fingers) come next.
 
 - `element_charge` drives ELEM from the selector RTL through the bench buffers, bit latches and decode of the
   whole core, as the tone does, and reads each element's plate voltages just before PH1E and PH2E fall. The
