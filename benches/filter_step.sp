@@ -2,6 +2,7 @@
 
 .include circuits/dac_core.spice
 .include benches/common/fixtures.spice
+.include benches/common/long_run.spice
 
 .param period=325.52n
 .param cycles=61
@@ -22,7 +23,7 @@ Xbench VDD VBENCH 0 CLK RESET_N OUTP OUTN bench_dac
 * start near the operating point, since the summing nodes have no DC path
 .ic v(outp)=0.9 v(outn)=0.9 v(xbench.xcore.sump)=0.4 v(xbench.xcore.sumn)=0.4
 
-.tran 0.5n {10n+cycles*period} 0 1n
+.tran 0.5n {10n+cycles*period} 0 5n
 
 .control
 save v(outp) v(outn)

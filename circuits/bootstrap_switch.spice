@@ -1,5 +1,8 @@
 * Bootstrapped NMOS switch
 
+* NMOS of 0.15 um length are drawn in fingers of at most 0.74 um: the kit's model bins for wider
+* fingers need about twice the Newton iterations at ff and -40 C (doc/design_notes.md).
+
 .subckt bootstrap_switch VDD VSS CLK IN OUT wsw=6 lsw=0.15 wcb=11
 
 * local clock complements, minimum widths for a small clock pin
@@ -16,12 +19,12 @@ CPB CB VSS {0.05*2e-15*(wcb+0.15)*(wcb+0.15)}
 CPT CT VSS 8f
 
 * precharge while off: 1 um pulls the bottom plate within the off phase, 2 um PMOS tops it up
-XMB CB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB CB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XMT VDD G CT CT sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top plate to gate (3 um: gate up in about 1 ns), bottom plate to IN (2 um: lifts the boot capacitor)
 XMG G P CT CT sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMI CB G IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI CB G IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=3 ad=0.3867 as=0.3867 pd=3.8267 ps=3.8267
 
 * gate of XMG: VDD while off, bottom plate while on; XPS starts it after CLKB has fallen, XPH holds it
 * XPP2 holds P until XPS takes over, so P never floats between the CLK and CLKD edges. XPP at 1 um
@@ -36,8 +39,8 @@ XPH P G CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.
 * through XMK's leakage and put the whole boost across XMD. K must stay above VDD - Vt, or XMK
 * opens and shorts the boot capacitor. Keep XMD strong: at 0.5 um the gate fell so slowly that
 * XMB pulled IN down through XMI, seven times the charge at turn-off.
-XMK G VDD K VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD K CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK G VDD K VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=3 ad=0.3867 as=0.3867 pd=3.8267 ps=3.8267
+XMD K CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=3 ad=0.3867 as=0.3867 pd=3.8267 ps=3.8267
 XMH K CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: K kicked 0.1 V above VDD at 1 um as the gate boosts
 
 * switch, 6 um: under 200 Ohm at 1.3 V at ss_cold, under 300 Ohm at ss_hot

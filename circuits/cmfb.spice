@@ -1,5 +1,8 @@
 * Switched-capacitor common-mode feedback
 
+* NMOS of 0.15 um length are drawn in fingers of at most 0.74 um: the kit's model bins for wider
+* fingers need about twice the Newton iterations at ff and -40 C (doc/design_notes.md).
+
 .subckt cmfb VDD VSS PH1 PH2 OUTP OUTN VCM VBCM VCMFB
 
 * local phase complements
@@ -31,13 +34,13 @@ XSXN1 VDD VSS PH1 VCM XN bootstrap_switch wsw=1 wcb=8
 XSXN2 VDD VSS PH2 OUTN XN bootstrap_switch wsw=1 wcb=8
 
 * plate Y: VBCM in phase 1, VCMFB in phase 2; lvt pair conducts over 0.5 to 0.8 V at ss_cold
-XTYP1N YP PH1 VBCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTYP1N YP PH1 VBCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XTYP1P YP PH1B VBCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTYP2N YP PH2 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTYP2N YP PH2 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XTYP2P YP PH2B VCMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTYN1N YN PH1 VBCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTYN1N YN PH1 VBCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XTYN1P YN PH1B VBCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTYN2N YN PH2 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTYN2N YN PH2 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XTYN2P YN PH2B VCMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cmfb

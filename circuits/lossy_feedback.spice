@@ -1,5 +1,8 @@
 * Lossy integrator feedback network
 
+* NMOS of 0.15 um length are drawn in fingers of at most 0.74 um: the kit's model bins for wider
+* fingers need about twice the Newton iterations at ff and -40 C (doc/design_notes.md).
+
 .subckt lossy_feedback VDD VSS PH1E PH1D PH2E PH2D SUMP SUMN OUTP OUTN VCM VCMI
 
 * integrating capacitor, SUMN to OUTP: 97 units and a trim of 0.297 unit give Cd/CI = 0.1850
@@ -237,8 +240,8 @@ CWBP DBP VSS 20f
 XSAP1 VDD VSS PH1D OUTP DAP bootstrap_switch wsw=1 lsw=0.3 wcb=11
 XSAP2 VDD VSS PH2D VCM DAP bootstrap_switch wsw=6 wcb=11 $ 6 um keeps the dump tau under 3 ns
 * plate B: VCMI in phase 1, SUMP in phase 2; 8 um lvt for drive at 0.71 V at ss_cold
-XSBP1 DBP PH1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=10.32
-XSBP2 DBP PH2E SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=10.32
+XSBP1 DBP PH1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=11 ad=1.2655 as=1.2655 pd=12.2073 ps=12.2073
+XSBP2 DBP PH2E SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=11 ad=1.2655 as=1.2655 pd=12.2073 ps=12.2073
 
 * damping capacitor, 18 units, plate B on top
 XCDN1 DBN DAN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -268,8 +271,8 @@ CWBN DBN VSS 20f
 XSAN1 VDD VSS PH1D OUTN DAN bootstrap_switch wsw=1 lsw=0.3 wcb=11
 XSAN2 VDD VSS PH2D VCM DAN bootstrap_switch wsw=6 wcb=11 $ 6 um keeps the dump tau under 3 ns
 * plate B: VCMI in phase 1, SUMN in phase 2; 8 um lvt for drive at 0.71 V at ss_cold
-XSBN1 DBN PH1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=10.32
-XSBN2 DBN PH2E SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=10.32
+XSBN1 DBN PH1E VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=11 ad=1.2655 as=1.2655 pd=12.2073 ps=12.2073
+XSBN2 DBN PH2E SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=11 ad=1.2655 as=1.2655 pd=12.2073 ps=12.2073
 
 .ends lossy_feedback
 

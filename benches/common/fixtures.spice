@@ -1,17 +1,20 @@
 * lightstepdac bench fixtures
 
+* NMOS of 0.15 um length are drawn in fingers of at most 0.74 um: the kit's model bins for wider
+* fingers need about twice the Newton iterations at ff and -40 C (doc/design_notes.md).
+
 * kit inverter pair between a bridge and the core
 .subckt bench_buffer VDD VSS IN OUT
 XP1 MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 nf=2 l=0.15 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XP2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1 nf=2 l=0.15 ad=0.145 as=0.29 pd=1.58 ps=3.16
 .ends bench_buffer
 
 * kit inverter with the wire of a selector output, driven by an inverting bridge
 .subckt bench_driver VDD VSS IN OUT
 XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 nf=2 l=0.15 ad=0.145 as=0.29 pd=1.58 ps=3.16
 Cwire OUT VSS 10f
 .ends bench_driver
 

@@ -129,11 +129,29 @@ and corner that showed them.
   81.67 dB in 17.5 minutes (1.81 s a cycle) against 104 minutes. In the same trial `tone` read 85.51 dB at tt
   (86.68 before) and 80.83 dB at ss_hot (92.75 before), `stability` 73.6/80.2 deg at ss_hot, 75.2/78.0 at
   ss_cold and 71.6/78.7 at ff_cold, `bit_probe` no error at ff_cold and `device_stress` 2.106 V at ff_cold and
-  1.914 V at tt (`signoff sim`, folders `build/v_*` of the trial). The 12 dB lost at ss_hot is not explained
-  yet, so the split is not taken. The devices that sit on the summing nodes are the first suspects: the split
-  took the feedback network's bottom-plate switches to the summing nodes and VCMI (XSBP1, XSBP2, XSBN1, XSBN2,
-  8 um lvt) from two fingers of 4 um to eleven of 0.73 um, into another bin, whose leakage and charge at 125 C
-  were not compared; the CMFB switches (1 um lvt, now two fingers) come next.
+  1.914 V at tt (`signoff sim`, folders `build/v_*` of the trial).
+- The 12 dB lost at ss_hot in that trial was not the split but the long-run solver settings. Splitting the
+  devices of one part of the tree at a time gave `tone` at ss_hot 93.40 dB (all but the feedback switches),
+  86.81 dB (logic and bench drivers only), 91.69 dB (feedback switches only) and 82.09 dB (the four 1 um CMFB
+  switches only), with the in-band error made of the second and third harmonics (2.8 to 27.9 uV and 1.8 to
+  15.3 uV). No device explains a spread that does not add up, and the figure follows the solver: with
+  reltol 1e-3 the unsplit and split trees read 90.68 and 91.89 dB at ss_hot, and with trtol 1 (no xtrtol)
+  93.47 and 92.96 dB, where reltol 2e-3 had given 92.75 and 80.83 dB (copies of the `signoff sim` run
+  folders run again with only the option line changed, 2026-12-26). So under the long-run settings the tone's
+  in-band error carries a solver error of about 10 uV at tt and up to 30 uV at ss_hot, of the size that
+  `make convergence` found, and single figures near 80 dB are read with that in mind (long_run_settings in
+  signoff/pending).
+- The split is taken: every NMOS of L = 0.15 um outside the drawn array is now drawn in fingers of at most
+  0.74 um, with the diffusion areas and perimeters of the finger layout (shared inner diffusions). On that tree
+  `tone` reads 85.36 dB at tt, 94.40 dB at ss_hot, 85.99 dB at ss_cold and 80.50 dB at ff_cold (2.4 s a cycle
+  beside seven other runs), under the long-run settings (`signoff sim`, build/t_* of the working tree,
+  2026-12-26).
+- With reltol 1e-3 in place of 2e-3 the same tree reads 81.66 dB at tt, 92.94 dB at ss_hot and 84.30 dB at
+  ss_cold, and 46.31 dB at ff_cold: there the record holds one cycle, about 427 cycles in, whose mean is 86 mV
+  off the fitted response, the size of one element's charge, and the rest of the record reads about 0.3 mV rms
+  of error. That is a single wrong element in one cycle, a timing race that the solver's step placement
+  decides, so the logic at ff_cold has no margin there. `bit_probe` covers 60 cycles and found none. This is
+  open (ff_cold_race in signoff/pending).
 
 - `element_charge` drives ELEM from the selector RTL through the bench buffers, bit latches and decode of the
   whole core, as the tone does, and reads each element's plate voltages just before PH1E and PH2E fall. The
@@ -276,6 +294,10 @@ tt, ss_hot and ss_cold.
   was 0.877 and 0.82 in the first two cycles after the step and 0.814 from then on at both corners, because the OTA
   slews after a step of four codes and the cycle means carry that shape. The fit now starts two differences after
   the largest and reads 100.2 to 100.3 kHz at ss_cold, ss_hot and ff_cold on the same records.
+- `filter_step` ran with ngspice's default tolerances and a 1 ns step limit, at 6.9 s a cycle in CI (34.5 minutes
+  over the four corners). It now runs under the long-run settings with the 5 ns limit of the other whole-core
+  decks and reads 100.34 kHz at tt and 99.98 kHz at ss_cold in about 2 minutes a corner, against 100.3 kHz at
+  both before (`signoff sim`, 2026-12-26); the corner sits in a 90 to 110 kHz window.
 - A `d_cosim` plusarg with `=` broke the netlist parser, so the bench plusargs use `:` (`+mode:tone`).
 - An XSPICE instance name that starts with `d` is read as a diode. Bridge instances start with `a`.
 - `noise` first gave no output noise, because `.noise` needs an input source with an AC magnitude. The load sources
