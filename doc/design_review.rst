@@ -195,7 +195,7 @@ listed in the README.
      - Serious
      - A reference run (default tolerances, 1 ns step limit, both methods) of a 300-cycle tone at tt and ss_cold; the long-run settings stand if the in-band cycle-mean difference stays under 13 uV rms and the methods agree; no run prints an ngspice error
      - ``make convergence`` (scripts/convergence.py), result in doc/design_notes.md
-     - Open: at tt the long-run settings stay within 10 uV in band of the references, and the two references agree within 3 uV; at ss_cold the references agree within 1.4 uV but the long-run settings differ by 52 uV, and under the trapezoidal rule print time reversals (long_run_settings in signoff/pending). ``startup`` no longer uses ``d_cosim``: a static code needs no selector, so a ring of XSPICE flip-flops makes the selector's pattern, and the run at tt that stopped on a time reversal now runs through without an ngspice error.
+     - Open: at tt the long-run settings stay within 10 uV in band of the references, and the two references agree within 3 uV; at ss_cold the references agree within 1.4 uV but the long-run settings differ by 52 uV, and under the trapezoidal rule print time reversals (long_run_settings in signoff/pending). ``startup`` no longer uses ``d_cosim``: a static code needs no selector, so a ring of XSPICE flip-flops makes the selector's pattern, and the run at tt that stopped on a time reversal now runs through without an ngspice error. On netlists that differ only in logic finger counts the long-run settings read the tone at ss_hot between 80.8 and 95.5 dB, and reltol 1e-3 or trtol 1 read 90.7 to 93.5 dB on the same netlists. Under the long-run settings the held bits of the plate-select latches can also jump in one time step with no input moving (once in test mode at tt with mismatch seed 2 in the CI run of f253e54, 0.914%; once in a tone at ff_cold with reltol 1e-3), open as latch_jumps in signoff/pending.
    * - R3-4
      - The SNDR measure counted 6 of the 13 in-band bins, so unshaped in-band error read 1.3 to 8.1 dB high
      - Serious
@@ -207,7 +207,7 @@ listed in the README.
      - Serious
      - Minimum-length switching devices everywhere, long devices only as static resistors
      - ``cost_probe`` (10 cycles, Newton iterations) at ff_cold against tt; ``tone`` and ``startup`` at ff_cold inside CI; ``clock_phases`` at every corner
-     - Open: the clock generator now uses minimum-length switching devices with res_high_po and MIM delays and meets its budget at every corner (``clock_phases``). A bisection with ideal stand-ins put the extra cost at ff_cold in the clock edges, in the clock generator and the switches it drives, and in the bench's inverter pairs; the bench now drives ELEM from single inverters and senses CLK and CLKD directly, and ``cost_probe`` needs 48,443 Newton iterations at ff_cold against 10,687 at tt (58,696 and 11,165 before). The tone at ff_cold still runs past its time-out in CI (signoff/pending); ``make tone_ff_cold`` runs it without one and read 81.64 dB there in 104 minutes (4876707, same circuit).
+     - Fixed: the clock generator uses minimum-length switching devices with res_high_po and MIM delays and meets its budget at every corner (``clock_phases``). The rest of the ff_cold cost was the kit's NMOS bins for fingers of 0.84 um and wider at L = 0.15 um (an inverter alone: 4,194 Newton iterations at ff and -40 C against 2,088 at 27 C); every such NMOS outside the drawn array is now drawn in fingers of at most 0.74 um, which took a 10-cycle ``cost_probe`` at ff_cold from 48,443 to 11,873 iterations (trial tree, 2026-12-26). In the clean-clone CI run of f253e54 the tone at ff_cold ran through in 23.2 minutes and read 80.50 dB, and start-up at ff_cold ran through in 13.0 minutes.
    * - R3-6
      - The bootstrapped switch's inner node K follows the boosted gate to 3.3 V at ff_cold, so XMD sees 3.3 V
      - Serious
@@ -219,7 +219,7 @@ listed in the README.
      - Serious
      - A short tone record read against the ideal response to its codes (R3-4), and the clock generator of R3-5
      - ``tests/test_measure.py``: 1024-cycle and 512-cycle records within 1 dB of a 16,448-cycle record with the same distortion, noise and mismatch; CI time and CPU minutes of every bench in the README
-     - The tone bench runs 577 cycles (512 read after 64) instead of 2113, and the short-record tests pass within 0.45 dB for both lengths (pytest). CI still takes far over the 45-minute aim: the clean-clone run of a608f65 took 145 minutes on 8 cores, because every whole-core run at ff_cold costs about 4.5 times tt and start-up at ff_cold came late in the queue (ci_time in signoff/pending).
+     - The tone bench runs 577 cycles (512 read after 64) instead of 2113, and the short-record tests pass within 0.45 dB for both lengths (pytest). The clean-clone CI run of f253e54 took 57 minutes on 8 cores (83 for 3c15ece, 94 for aa7421c), still over the 45-minute limit; it ends on ``stability`` at tt (34.4 minutes), whose 52 operating points are each solved again by every ``ac`` (ci_time in signoff/pending; minutes of every bench in the README).
    * - R3-8
      - The CMFB block bench loaded VCMFB with 100 fF against about 8 pF of sink gates, so its gain and settling read eight times optimistic
      - Minor

@@ -21,34 +21,44 @@ at 3.072 MHz, from 1.62 V to 1.98 V and -40 C to 125 C.
 ## Results
 
 All figures are from the transistor netlists with the drawn array extracted (C only), from the clean-clone CI run
-`.ci/run` of commit aa7421c on 2026-12-26 (8 cores), which ran `signoff run` on `signoff/lightstepdac.toml` and
-`signoff/dac_array.toml` side by side. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V,
--40 C) and ff_cold (1.98 V, -40 C), with the kit's high resistors and capacitors at the slow corners and low ones
-at ff_cold. CI repeats every row at every corner, and its figures are in `build/signoff/*/spec/table.md`.
+`.ci/run` of commit f253e54 on 2026-12-26 (8 cores, nothing beside the clone, empty HOME), which ran
+`signoff run` on `signoff/lightstepdac.toml` and `signoff/dac_array.toml` side by side. Corners are tt (1.8 V,
+27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with the kit's high resistors
+and capacitors at the slow corners and low ones at ff_cold. CI repeats every row at every corner, and its figures
+are in `build/signoff/*/spec/table.md`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 86.68 dB | 92.75 dB | 81.76 dB | time-out in CI, 81.64 dB outside it | open at ff_cold |
-| Test mode, element error (`test_mode`) | at most 1% | 0.084% | 0.074% | 0.077% | 0.108% | met |
-| Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.052% to 0.120% | | | | met |
-| Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.084% | 0.074% | 0.077% | 0.108% | met (SIGNOFF PASS) |
-| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.5 ns | 134.1 ns | 102.2 ns | 87.8 ns | met |
+| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 85.36 dB | 94.40 dB | 85.99 dB | 80.50 dB | met; solver spread below |
+| Test mode, element error (`test_mode`) | at most 1% | 0.092% | 0.071% | 0.076% | 0.091% | met |
+| Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.068% to 0.914% | | | | met; 0.914% is a solver event below |
+| Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.092% | 0.071% | 0.076% | 0.091% | met (SIGNOFF PASS) |
+| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.6 ns | 134.7 ns | 102.7 ns | 87.8 ns | met |
 | Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | 73.6 | 75.2 | 71.6 | met |
 | Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | 80.2 | 78.0 | 78.7 | met |
-| Filter corner (`filter_step`) | 90 to 110 kHz | 100.3 kHz | 99.9 kHz | 100.3 kHz | 100.4 kHz | met |
+| Filter corner (`filter_step`) | 90 to 110 kHz | 100.3 kHz | 100.0 kHz | 100.5 kHz | 100.4 kHz | met |
 | In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 17.7 | 16.2 | 16.2 | 20.1 | met |
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.165 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | no value (final 0.414 V) | no value (0.412 V) | no value (0.412 V) | time-out in CI | open (tool item); schematic array 14.66 us at tt, 15.96 us at ss_cold |
+| Start-up from either rail (`startup`) | at most 30 us | no value (final 0.414 V) | no value (0.412 V) | no value (0.412 V) | no value (0.418 V) | open (tool item); schematic array 14.66 us at tt, 15.96 us at ss_cold |
 | Latched bits against ELEM (`bit_probe`, project row) | 0 | 0 | 0 | 0 | 0 | met |
-| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.91 V | 1.72 V | 1.71 V | 2.10 V | open at ff_cold |
+| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.91 V | 1.71 V | 1.70 V | 2.11 V | open at ff_cold |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
 | Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
 | Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |
 
-The tone at ff_cold needs about 10.8 s a cycle, so CI's 45-minute time-out stops it. `make tone_ff_cold` runs the
-same deck without a time-out, and on commit 4876707 (the same circuit) it read 81.64 dB in 104 minutes. The
-held operating points of `stability` are solved by ngspice's Sparse solver, and by KLU where Sparse fails (all four
+Every NMOS of 0.15 um length outside the drawn array is drawn in fingers of at most 0.74 um, because the kit's
+model bins for wider fingers need about twice the Newton iterations at ff and -40 C. With that, a whole-core cycle
+costs about the same at every corner, and the tone and start-up at ff_cold run through inside CI. The held
+operating points of `stability` are solved by ngspice's Sparse solver, and by KLU where Sparse fails (all four
 points at ss_cold, `doc/design_notes.md`).
+
+The whole-core figures come from ngspice under long-run settings (KLU, reltol 2e-3, Gear, xtrtol 7, 5 ns step
+limit), and the tone's in-band error carries a solver error of about 10 uV at tt and up to 30 uV at ss_hot: on
+netlists that differ only in logic finger counts, the tone at ss_hot read between 80.8 and 95.5 dB under these
+settings, and between 90.7 and 93.5 dB with reltol 1e-3 or trtol 1. Under the same settings the held bits of the
+plate-select latches jumped once in one time step with no input moving, in the test-mode run with mismatch seed 2
+(hence its 0.914%), and once in a tone at ff_cold with reltol 1e-3 (46.3 dB); both are open in
+`signoff/pending` (long_run_settings, latch_jumps).
 
 The drawn array passes DRC in both of the kit's decks and matches its schematic in LVS (`dac_array.toml`, same
 run). The power figure excludes the selector, which runs as RTL in `d_cosim`. The noise figure is an estimate:
@@ -63,15 +73,14 @@ everything else in the 20 kHz band counted as error. The modulator's in-band qua
 tone) is taken from a long ideal run.
 
 Start-up gives no value on the extracted array because its check holds the final differential output to 0.4 V
-within 8 mV, and the output settles at 0.414 V at tt and 0.412 V at ss_hot and ss_cold. The extraction that
+within 8 mV, and the output settles at 0.412 to 0.418 V over the four corners. The extraction that
 `signoff` makes adds 11.4 fF across every MIM unit, and a lone kit MIM cell extracted with the kit's Magic rules
 shows the same capacitance. The kit's extraction style orders the MIM plane after metal 5, so the top plate does
 not shield metal 4 from metal 3, although the MIM model already holds the capacitance between the plates. The
 extracted array therefore reads about 3% above its full scale, which the tone's fitted gain of 1.03 shows too.
 The row is open as a tool item, and `startup` on the schematic array stands in for it: 14.66 us at tt and
-15.96 us at ss_cold, final differential output 0.396 V (`signoff sim --schematic`, 2026-12-26). At ff_cold its
-two whole cores need 37 to over 40 minutes, past the bench's 30-minute time-out; `make startup_ff_cold` ran it
-without one in 37 minutes, to 0.4175 V and a settling time of 15.31 us against its own final values.
+15.96 us at ss_cold, final differential output 0.396 V (`signoff sim --schematic`, 2026-12-26, before the logic
+NMOS were split into narrow fingers). All four corners now run through inside CI, in 10 to 13.5 minutes each.
 The bench makes its static code 6 with a ring of flip-flops in place of the selector in `d_cosim`, whose Icarus
 shim had stopped the run at tt on a time reversal during the supply ramp. Open rows and unbuilt parts are
 listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
@@ -105,33 +114,32 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 | `make convergence` | a 300-cycle tone at tt and ss_cold with the long-run solver settings against reference runs, both integration methods |
 | `make budget_mismatch` | test mode with the unit capacitors drawn at the budgeted 0.25%, five fixed seeds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
-| `make tone_ff_cold` | the tone at ff_cold without CI's time-out (over an hour on one core) |
-| `make startup_ff_cold` | start-up at ff_cold without CI's time-out (37 minutes on one core) |
+| `make tone_ff_cold` | the tone at ff_cold without CI's 45-minute time-out |
+| `make startup_ff_cold` | start-up at ff_cold without CI's 30-minute time-out |
 
-The clean-clone CI run of aa7421c took 94 minutes (5613 s) on 8 cores, with 8 jobs for the core and 2 for the
-array, and one outside run (`make startup_ff_cold`) beside it for its last 31 minutes. Each ngspice run is
-single-threaded. Minutes of each bench in that run, summed over its corners and seeds (the wall time of each run):
+The clean-clone CI run of f253e54 took 57 minutes (3416 s) on 8 cores, with 8 jobs for the core and 2 for the
+array, nothing beside the clone and an empty HOME. Each ngspice run is single-threaded. Minutes of each bench in
+that run, summed over its corners and seeds (the wall time of each run, beside the rest of CI):
 
 | Bench | Minutes | Longest run |
 |---|---|---|
-| `tone` | 67.5 plus 45 at ff_cold (time-out) | ff_cold, 45 (time-out); ss_hot, 22.8 |
-| `test_mode` | 109.2 | ff_cold, 39.6 |
-| `stability` | 106.7 | ff_cold, 31.6 |
-| `startup` | 68.7, with 40 at ff_cold (time-out) | ff_cold, 40 (time-out); tt, 10.4 |
-| `array_test_mode` (`dac_array.toml`) | 65.1 | ff_cold, 38.5 |
-| `filter_step` | 34.5 | ff_cold, 14.0 |
-| `settling` | 25.7 | ff_cold, 10.0 |
-| `bit_probe` | 13.5, and 12.6 for the planted latch fault | ff_cold, 7.9 |
-| `device_stress` | 5.3 | ff_cold, 3.2 |
-| `noise` | 5.4 | tt, 1.7 |
-| `power` | 3.8 | tt, 3.8 |
+| `stability` | 101.4 | tt, 34.4 |
+| `tone` | 87.5 | ss_cold, 24.2 |
+| `test_mode` | 74.6 | tt seed 1, 9.4 |
+| `startup` | 48.0 | ss_cold, 13.5 |
+| `array_test_mode` (`dac_array.toml`) | 34.2 | ff_cold, 9.1 |
+| `settling` | 19.8 | ff_cold, 5.3 |
+| `bit_probe` | 8.0, and 7.0 for the planted latch fault | ff_cold, 2.4 |
+| `filter_step` | 8.2 | ff_cold, 2.1 |
+| `noise` | 4.0 | ff_cold, 1.1 |
+| `device_stress` | 3.8 | ss_cold, 1.1 |
+| `power` | 3.0 | tt, 3.0 |
 
-`signoff` starts the benches in the order of the specification's rows and runs the planted fault after them, so
-`startup` at ff_cold began 47 minutes into that run, ran into its 40-minute time-out, and the fault's runs came
-last. Since then the start-up time-out is 30 minutes, and the clean-clone CI run of 3c15ece, with nothing beside
-the clone, took 83 minutes (5000 s) on 8 cores; the other corners of `startup` take about 10 minutes. A whole-core cycle costs 2.2 to 2.5 s at tt, ss_hot and ss_cold with the extracted
-array beside the rest of CI, and 10.8 s at ff_cold, where the kit's MOS model needs many more Newton iterations at
--40 C (`cost_probe`, `doc/design_notes.md`).
+That is 399 CPU-minutes, against about 520 in the run of aa7421c (94 minutes) and 83 minutes for 3c15ece. The run
+still misses CI's 45-minute limit: `signoff` starts the benches in the order of the specification's rows and runs
+the planted fault after them, and `stability`, begun 20 minutes in, ends last at tt. Each of its held points solves
+the operating point of two whole cores once for the check and again for each of its twelve `ac` runs (ci_time in
+`signoff/pending`). A whole-core cycle costs 2.0 to 2.5 s at every corner beside the rest of CI.
 
 ## Operation
 

@@ -147,11 +147,26 @@ and corner that showed them.
   beside seven other runs), under the long-run settings (`signoff sim`, build/t_* of the working tree,
   2026-12-26).
 - With reltol 1e-3 in place of 2e-3 the same tree reads 81.66 dB at tt, 92.94 dB at ss_hot and 84.30 dB at
-  ss_cold, and 46.31 dB at ff_cold: there the record holds one cycle, about 427 cycles in, whose mean is 86 mV
-  off the fitted response, the size of one element's charge, and the rest of the record reads about 0.3 mV rms
-  of error. That is a single wrong element in one cycle, a timing race that the solver's step placement
-  decides, so the logic at ff_cold has no margin there. `bit_probe` covers 60 cycles and found none. This is
-  open (ff_cold_race in signoff/pending).
+  ss_cold, and 46.31 dB at ff_cold: there the record holds one cycle, 427 cycles in, whose mean is 86 mV off
+  the fitted response, and the rest of the record reads about 0.3 mV rms of error. The same deck run to 440
+  cycles with the bits saved (`bit_probe`'s probes plus PH1E and PH2E, a copy of the run folder) shows it: in
+  cycle 426, with PH1 low and the latches holding 10000001, five held bits (1, 2, 3, 5 and 6) jump from 0 to
+  about 1.5 V within one 0.18 ns time step at the PH2D rise, while ELEM is steady and changes only 2.2 ns later,
+  and then stay high for the cycle. Bits 1 and 2 reach 1.50 and 1.30 V while PH2D has risen only 0.35 V, so no
+  coupling explains the step: the solver accepted a step that lands the latches in their other state (the
+  long-run settings loosen its truncation check with xtrtol 7; which setting lets the step stand was not
+  run). The latches hold the other 439 cycles, and `bit_probe` found no error over 60 cycles at any corner.
+  This is open (latch_jumps in signoff/pending); the held node of the bit latch and its hold stage, next to
+  the decode gates that PH2D switches, are where to look.
+- The clean-clone CI run of f253e54 (2026-12-26) met every row it measures except start-up (tool item) and
+  device stress at ff_cold, and read `test_mode` with mismatch seed 2 at tt at 0.914%, against 0.068 to 0.161%
+  for the other seeds. Element 6's reading carries the tail of a step of 36 mV that the output took four cycles
+  into its hold. The same run folder run again to cycle 180 with the bits saved shows the same kind of event as
+  at ff_cold: 171.6 ns into cycle 174, with PH1 low, PH2D low and ELEM steady (one-hot at element 6), six held
+  zeros jump to 0.8 to 1.8 V in one 0.8 ns step, and four of them then sit near 0.85 V, the balance point of the
+  latch, for the rest of the cycle. The cycle before takes the same timepoints with the bits at 0 V. Nothing in
+  the circuit moves at that instant, so the solve moves the nodes (the run uses KLU and the long-run settings).
+  The row stays met, at 0.914%, and the event is open (latch_jumps in signoff/pending).
 
 - `element_charge` drives ELEM from the selector RTL through the bench buffers, bit latches and decode of the
   whole core, as the tone does, and reads each element's plate voltages just before PH1E and PH2E fall. The
@@ -550,6 +565,21 @@ tt, ss_hot and ss_cold.
   values the same record settles in 15.31 us from the low rail and 14.33 us from the high rail (the post's
   `cycle_settle` run by hand on `build/startup_ff_cold`). CI's start-up time-out is now 30 minutes, so the
   ff_cold run ends without a figure there sooner.
+
+- CI time. The clean-clone CI run of f253e54 (narrow logic fingers, `filter_step` under the long-run settings,
+  nothing beside the clone, empty HOME) took 57 minutes (3416 s) on 8 cores, against 83 minutes for 3c15ece and
+  94 for aa7421c, with 399 CPU-minutes over both configurations against about 520. The ff_cold runs now cost
+  what the other corners do (tone 23.2, test mode 8.6, start-up 13.0 minutes). The run ends on `stability` at
+  tt (34.4 minutes, begun 20 minutes in) and the planted fault's four short runs after it. Each held point of
+  `stability` solves the operating point of two whole cores 13 times, because every `ac` solves it again, and
+  each solve takes 2,800 to 4,700 Newton iterations through gmin stepping. Three ways to shorten it were tried
+  on the op-only deck (tt, common-mode point): a `.nodeset` on every node at the solved values converges in 8
+  iterations (2.4 s against 17.7 s), but ngspice has no command that sets node guesses between analyses, and
+  the same guesses taken from tt fail at ff_cold, ss_hot and ss_cold (gmin stepping again, or the false state at
+  ss_cold); guesses on the rail-level nodes alone or on the analog nodes alone gave no gain (2,441 iterations)
+  or lost the point (9,689 iterations, outputs at 1.75 V); and `gminsteps=10`, which skips the dynamic gmin
+  stepping, failed its own stepping and needed 4,128 iterations through source stepping. The CI time stays
+  open (ci_time in signoff/pending).
 
 ## Drawn array
 
