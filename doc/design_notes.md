@@ -165,8 +165,13 @@ and corner that showed them.
   at ff_cold: 171.6 ns into cycle 174, with PH1 low, PH2D low and ELEM steady (one-hot at element 6), six held
   zeros jump to 0.8 to 1.8 V in one 0.8 ns step, and four of them then sit near 0.85 V, the balance point of the
   latch, for the rest of the cycle. The cycle before takes the same timepoints with the bits at 0 V. Nothing in
-  the circuit moves at that instant, so the solve moves the nodes (the run uses KLU and the long-run settings).
-  The row stays met, at 0.914%, and the event is open (latch_jumps in signoff/pending).
+  the circuit moves at that instant, so the solve moves the nodes. Copies of that folder run to cycle 180
+  (2026-12-26) show that it is not the matrix solver: with Sparse in place of KLU the same six bits jump in
+  the same cycle. With reltol 1e-3, or with trtol 1 (xtrtol dropped), no bit jumps in the 180 cycles, and
+  with the plate-select netlist of 5c6688e (before its NMOS were split into narrow fingers) none jumps
+  either, under the same settings and seed. So the split plate-select latch, under reltol 2e-3 and xtrtol 7,
+  has a held state that a single accepted step can leave; which node gives way is not found yet. The row stays met, at 0.914%, and the event is open
+  (latch_jumps in signoff/pending).
 
 - `element_charge` drives ELEM from the selector RTL through the bench buffers, bit latches and decode of the
   whole core, as the tone does, and reads each element's plate voltages just before PH1E and PH2E fall. The
