@@ -135,6 +135,8 @@ that run, summed over its corners and seeds (the wall time of each run, beside t
 | `device_stress` | 3.8 | ss_cold, 1.1 |
 | `power` | 3.0 | tt, 3.0 |
 
+A second clean-clone run, of d1a4eb7 (the same circuits and benches, text changes only) with the locked files
+beside the clone, took 52 minutes (3148 s), passed the lock check and gave the same figures to the printed digits.
 That is 399 CPU-minutes, against about 520 in the run of aa7421c (94 minutes) and 83 minutes for 3c15ece. The run
 still misses CI's 45-minute limit: `signoff` starts the benches in the order of the specification's rows and runs
 the planted fault after them, and `stability`, begun 20 minutes in, ends last at tt. Each of its held points solves
