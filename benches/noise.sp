@@ -1,4 +1,4 @@
-* lightstepdac in-band output noise: held-phase .noise plus sampled kT/C
+* lightstepdac in-band output noise: held-phase .noise with sampled terms, read by analysis.noise
 
 .include circuits/dac_core.spice
 .include benches/common/fixtures.spice
@@ -129,18 +129,35 @@ let cd = cd_sum / 2
 let ci = ci_sum / 2
 echo unit $&cu Cd $&cd CI $&ci
 
-* keep the values across the noise plots
-set kt_value = "$&kt"
-set cu_sum_value = "$&cu_sum"
-set cd_sum_value = "$&cd_sum"
-set cd_value = "$&cd"
-set ci_value = "$&ci"
+* capacitances and temperature for the estimate
+* Cpar counts the input pair's gate and the summing-node wire. Other summing-node parasitics would only lower
+* the held gain and with it the scale of the held low-frequency part, so leaving them out errs high.
+let cpar = @m.xcore2.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[cgg] + 20f
+set constants = ( "$&kt" "$&cu" "$&cd" "$&ci" "$&cpar" )
+setplot const
+let kt = $constants[1]
+let cu = $constants[2]
+let cd = $constants[3]
+let ci = $constants[4]
+let cpar = $constants[5]
+print kt cu cd ci cpar fclock fband > noise_capacitors.txt
 
-* OTA and network noise, each phase held, V(OUTP,OUTN) over 10 Hz to 20 kHz
-set ota_values = ( )
-foreach copy 1 2
-  noise v(outp{$copy},outn{$copy}) vload{$copy} dec 20 10 20k
-  set ota_values = ( $ota_values "$&onoise_total" )
+
+* held noise with each device's share: output in band, and to 1 GHz where a switch opens
+* phase 2: output in band, and the summing nodes that the elements and Cd leave when PH2E opens
+* phase 1: output in band, and the plates of Cd when PH1D opens
+set noise_outputs = ( "v(outp2,outn2)" "v(xcore2.sump,xcore2.sumn)" "v(outp1,outn1)" )
+set noise_outputs = ( $noise_outputs "v(xcore1.xfeedback.dap,xcore1.xfeedback.dan)" )
+set noise_sources = ( vload2 vload2 vload1 vload1 )
+set noise_stops = ( 20k 1g 20k 1g )
+set noise_files = ( noise_band_ph2.txt noise_sum_ph2.txt noise_band_ph1.txt noise_cd_ph1.txt )
+foreach k 1 2 3 4
+  noise $noise_outputs[$k] $noise_sources[$k] dec 20 10 $noise_stops[$k] 1
+  if onoise_total le 0
+    echo error: .noise of $noise_outputs[$k] found no noise
+    quit 1
+  end
+  print all > $noise_files[$k]
 
   * operating point of this analysis against the checked one
   let n = 0
@@ -152,53 +169,10 @@ foreach copy 1 2
     let moved = moved + (abs(q - $held_ref[$j]) gt 0.01)
   end
   if moved ne 0
-    echo error: noise of copy $copy solved another operating point, $&moved device voltages moved
+    echo error: noise of $noise_outputs[$k] solved another operating point, $&moved device voltages moved
     quit 1
   end
-  echo noise of copy $copy: $&n device voltages as checked
+  echo noise of $noise_outputs[$k]: $&onoise_total V, $&n device voltages as checked
 end
-set ota_ph1 = $ota_values[1]
-set ota_ph2 = $ota_values[2]
-setplot const
-let ota_ph1 = $ota_ph1
-let ota_ph2 = $ota_ph2
-let kt = $kt_value
-let cu_sum = $cu_sum_value
-let cd_sum = $cd_sum_value
-let cd = $cd_value
-let ci = $ci_value
-let silent = (ota_ph1 le 0) + (ota_ph2 le 0)
-if silent ne 0
-  echo error: .noise found no output noise
-  quit 1
-end
-
-* Sampled kT/C. Each cycle every unit element and each Cd is sampled in both phases, so the differential
-* charge has variance s2 = 2 kT (16 Cu + 2 Cd) = (32 kT Cu + 4 kT Cd). It enters CI like the signal:
-* v[n+1] = p v[n] + q[n] / CI with p = 1 - Cd / CI. Its white spectrum s2 / fclock through
-* 1 / |1 - p exp(-j 2 pi f / fclock)|^2, integrated over |f| < fband, gives
-*   vktc^2 = s2 / CI^2 * 2 / (pi (1 - p^2)) * atan((1 + p) / (1 - p) * tan(pi fband / fclock))
-let s2 = 2 * kt * (cu_sum + cd_sum)
-let p = 1 - cd / ci
-let ktc = sqrt(s2 / ci^2 * 2 / (pi * (1 - p^2)) * atan((1 + p) / (1 - p) * tan(pi * fband / fclock)))
-
-* The held phases give continuous-time noise; the sampled output sees a mix of the two. The larger phase is
-* taken in full, which bounds that mix from above.
-let ota = ota_ph1
-if ota_ph2 gt ota_ph1
-  let ota = ota_ph2
-end
-let total = sqrt(ota^2 + ktc^2)
-
-let noise_ota_ph1 = ota_ph1 * 1e6
-let noise_ota_ph2 = ota_ph2 * 1e6
-let noise_ota = ota * 1e6
-let noise_ktc = ktc * 1e6
-let noise_total = total * 1e6
-echo noise_ota_ph1_uvrms = $&noise_ota_ph1
-echo noise_ota_ph2_uvrms = $&noise_ota_ph2
-echo noise_ota_uvrms = $&noise_ota
-echo noise_ktc_uvrms = $&noise_ktc
-echo noise_uvrms = $&noise_total
 .endc
 .end
