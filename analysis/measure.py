@@ -1,6 +1,7 @@
 """Measurements on lightstepdac transient records"""
 
 import math
+import os
 
 import numpy as np
 
@@ -17,9 +18,12 @@ class MeasureError(ValueError):
 def read_columns(path, columns):
     """Read an ngspice wrdata file: pairs of (time, value) columns."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        empty = os.path.getsize(path) == 0
+        data = None if empty else np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+    if empty:
+        raise MeasureError(f"{path} is empty")
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise MeasureError(f"{path}: expected {2 * columns} columns, found {data.shape[1]} in {data.shape[0]} rows")
     if not np.all(np.isfinite(data)):
@@ -248,19 +252,29 @@ class ToneFit:
                 b = low + ratio * (high - low)
                 cost_b = self._residual(b)[0]
         self.pole = (low + high) / 2
-        _, self.error, self.fitted, weights = self._residual(self.pole)
-        self.offset = weights[0]
-        self.gain = weights[1] + weights[2]
+        _, self.error, self.fitted, self.weights = self._residual(self.pole)
+        self.offset = self.weights[0]
+        self.gain = self.weights[1] + self.weights[2]
+        self.codes = np.rint((levels[self.first:self.first + means.size] + 8) / 2).astype(int)
 
-    def _residual(self, pole):
+    def _basis(self, pole):
         response = lossy_response(self.levels, pole)
         span = slice(self.first, self.first + self.means.size)
         before = slice(self.first - 1, self.first - 1 + self.means.size)
-        basis = np.column_stack((np.ones(self.means.size), response[span], response[before]))
+        return np.column_stack((np.ones(self.means.size), response[span], response[before]))
+
+    def _residual(self, pole):
+        basis = self._basis(pole)
         weights, *_ = np.linalg.lstsq(basis, self.means, rcond=None)
         fitted = basis @ weights
         error = self.means - fitted
         return float(np.dot(error, error)), error, fitted, weights
+
+    def columns(self, step=1e-6):
+        """What the fit can take out of a record: offset, response, blended response and a move of the pole."""
+        basis = self._basis(self.pole)
+        slope = (self._basis(self.pole + step) - self._basis(self.pole - step)) / (2 * step)
+        return np.column_stack((basis, slope[:, 1:] @ self.weights[1:]))
 
 
 def aligned_fit(means, codes, first, delays=range(5)):
@@ -296,21 +310,122 @@ def in_band_error_power(error, tone_frequency, fs=FS_HZ, band=BAND_HZ):
     return lines + in_band_power(error - basis @ weights, fs, band, window=np.ones(error.size))
 
 
-def tone_sndr(means, codes, first, tone_bin, record, amplitude_db=-3.0):
-    """In-band SNDR of a tone record over the whole band, and the parts it is made of."""
+def band_columns(length, last_bin):
+    """Columns F whose projection |F^T x|^2 is the plain-window periodogram power of x in bins 0 to last_bin."""
+    if not 0 <= last_bin < length // 2:
+        raise MeasureError(f"bin {last_bin} is not below the Nyquist bin of {length} samples")
+    n = np.arange(length)
+    columns = [np.ones(length) / length]
+    for k in range(1, last_bin + 1):
+        phase = 2 * np.pi * k * n / length
+        columns += [math.sqrt(2) * np.cos(phase) / length, math.sqrt(2) * np.sin(phase) / length]
+    return np.column_stack(columns)
+
+
+def tone_error(error, fit_columns, tone_frequency, fs=FS_HZ, band=BAND_HZ, density_band=3 * BAND_HZ):
+    """In-band power of a tone fit's residual, read without the bias of the fit, and the variance of that reading.
+
+    The error is taken as harmonic lines of the tone plus broadband error of density s2 (V^2 a sample):
+
+        power = lines + free + s2 (2 band / fs - t_lines - t_free)
+
+    The lines h >= 2 below the band are fitted by least squares together with the tone fit's own columns, and
+    free is the periodogram power left in bins 0 to band after that fit. Each t is what its term reads of white
+    error of unit density, so the bracket is the part of the band that the fit took out (offset, tone, pole and
+    lines). s2 is the periodogram power of the residual up to density_band over what that reads of unit density.
+
+    The reading is a quadratic form e^T M e of the record, M = W D W^T, so its variance is
+    2 s2^2 tr((D W^T W)^2) from the broadband error and 4 s2 |M s|^2 from its cross term with the lines s.
+    Each line enters s with the power that white error puts into its fit taken off.
+    """
+    error = np.asarray(error, dtype=float)
+    length = error.size
+    last_bin = int(math.floor(band * length / fs))
+    last_density_bin = int(math.floor(density_band * length / fs))
+    if last_bin < 1 or last_density_bin <= last_bin:
+        raise MeasureError(f"a record of {length} samples does not resolve the band")
+
+    # Fit the tone's harmonics below the band together with the tone fit's columns
+    n = np.arange(length)
+    harmonics = []
+    for harmonic in range(1, int(math.ceil(band / tone_frequency))):
+        phase = 2 * np.pi * harmonic * tone_frequency / fs * n
+        harmonics += [np.cos(phase), np.sin(phase)]
+    columns = np.column_stack([fit_columns] + harmonics)
+    orthonormal, _ = np.linalg.qr(columns)
+    solver = np.linalg.pinv(columns)
+    weights = solver @ error
+    rest = error - columns @ weights
+
+    # Lines h >= 2
+    first_line = fit_columns.shape[1] + 2
+    line_rows = solver[first_line:]
+    line_weights = weights[first_line:]
+    line_columns = columns[:, first_line:]
+    lines = 0.5 * float(np.sum(line_weights ** 2))
+    lines_white = 0.5 * float(np.sum(line_rows ** 2))
+
+    # Free in-band bins, and the broadband density over the wider band
+    def projected(band_matrix):
+        return band_matrix - orthonormal @ (orthonormal.T @ band_matrix)
+
+    in_band = projected(band_columns(length, last_bin))
+    free = float(np.sum((in_band.T @ rest) ** 2))
+    free_white = float(np.sum(in_band ** 2))
+    wide = projected(band_columns(length, last_density_bin))
+    wide_white = float(np.sum(wide ** 2))
+    density = float(np.sum((wide.T @ rest) ** 2)) / wide_white
+    freedom = wide_white ** 2 / float(np.sum((wide.T @ wide) ** 2))
+    taken = 2 * band / fs - lines_white - free_white
+    power = lines + free + density * taken
+
+    # Lines less their share of the broadband error
+    shrink = np.ones(line_weights.size)
+    for pair in range(0, line_weights.size, 2):
+        read = 0.5 * float(np.sum(line_weights[pair:pair + 2] ** 2))
+        white = 0.5 * density * float(np.sum(line_rows[pair:pair + 2] ** 2))
+        shrink[pair:pair + 2] = math.sqrt(max(1 - 2 * white / read, 0.0)) if read > 0 else 0.0
+    line_signal = line_columns @ (shrink * line_weights)
+
+    # Variance of the quadratic form, with s2^2 read without the bias of its own spread
+    forms = np.column_stack((line_rows.T, in_band, wide))
+    scale = np.concatenate((np.full(line_rows.shape[0], 0.5), np.ones(in_band.shape[1]),
+                            np.full(wide.shape[1], taken / wide_white)))
+    gram = scale[:, None] * (forms.T @ forms)
+    cross = forms @ (scale * (forms.T @ line_signal))
+    density_squared = density ** 2 / (1 + 2 / freedom)
+    variance = 2 * density_squared * float(np.trace(gram @ gram)) + 4 * density * float(np.dot(cross, cross))
+    return {"power": power, "variance": variance, "lines": lines, "density": density,
+            "degrees_of_freedom": freedom}
+
+
+def tone_sndr(means, codes, first, tone_bin, record, amplitude_db=-3.0, density_band=3 * BAND_HZ):
+    """In-band SNDR of a tone record over the whole band, its one-sigma spread, and the parts it is made of."""
     fit = aligned_fit(means, codes, first)
     if not 0.8 < fit.gain < 1.25:
         raise MeasureError(f"fitted gain {fit.gain:.4f} of the ideal response is not near 1")
     frequency = FS_HZ * tone_bin / record
     signal, _ = tone_power(fit.fitted, frequency)
-    error = in_band_error_power(fit.error, frequency)
+    estimate = tone_error(fit.error, fit.columns(), frequency, density_band=density_band)
+    error = max(estimate["power"], 0.0)
     quantisation = quantisation_to_signal(tone_bin, record, fit.pole, amplitude_db)
+
+    # One sigma of the SNDR from the spread of the error power
+    spread = 10 / math.log(10) * math.sqrt(max(estimate["variance"], 0.0)) / (quantisation * signal + error)
+
+    # Mean error of the cycles at each code
+    code_errors = {code: float(np.mean(fit.error[fit.codes == code])) for code in range(9) if np.any(fit.codes == code)}
     return {
         "sndr_db": -10 * math.log10(quantisation + error / signal),
+        "sndr_spread_db": spread,
         "error_uvrms": 1e6 * math.sqrt(error),
+        "lines_uvrms": 1e6 * math.sqrt(estimate["lines"]),
+        "density_uv": 1e6 * math.sqrt(estimate["density"]),
+        "error_dof": estimate["degrees_of_freedom"],
         "quantisation_db": -10 * math.log10(quantisation),
         "pole": fit.pole,
         "gain": fit.gain,
         "offset_v": fit.offset,
         "delay_cycles": fit.delay,
+        "code_errors_v": code_errors,
     }

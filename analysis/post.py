@@ -23,31 +23,63 @@ def run_dir():
 
 def supply_volts():
     try:
-        return float(os.environ["SIGNOFF_VDD"])
+        supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise measure.MeasureError("SIGNOFF_VDD is not set") from error
+    if not 0 < supply < 5:
+        raise measure.MeasureError(f"SIGNOFF_VDD of {supply} V is not a supply")
+    return supply
 
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def cycle_record(path, cycles, columns=1):
+def check_span(path, time, end_s):
+    """Refuse a record that starts late or ends before the deck's stop time."""
+    if time[0] > 1e-12 or time[-1] < end_s * (1 - 1e-9):
+        raise measure.MeasureError(f"{path} runs from {time[0]:.6g} to {time[-1]:.6g} s, "
+                                   f"and the deck ran from 0 to {end_s:.6g} s")
+
+
+def deck_end(cycles):
+    return FIRST_EDGE_S + cycles * PERIOD_S
+
+
+def cycle_record(path, cycles, columns=1, ran=None):
     time, values = measure.read_columns(path, columns)
+    check_span(path, time, deck_end(cycles if ran is None else ran))
     means = [measure.cycle_means(time, value, PERIOD_S, FIRST_EDGE_S, cycles) for value in values]
     return time, values, means
 
 
 def tone(folder, args):
     print(f"tone: reading {folder / 'tone.txt'}", flush=True)
-    _, _, (vd, vc) = cycle_record(folder / "tone.txt", args.start + args.record, columns=2)
+    _, _, (vd, vc) = cycle_record(folder / "tone.txt", args.start + args.record, columns=2, ran=args.deck_cycles)
     codes = measure.modulator_codes(args.start + args.record, args.bin, args.modulator_record)
 
     # Fit the ideal response to the same codes and count the rest of the band as error
     print(f"tone: fitting {args.record} cycle means from cycle {args.start}", flush=True)
     result = measure.tone_sndr(vd[args.start:], codes, args.start, args.bin, args.modulator_record)
-    for name in ("sndr_db", "error_uvrms", "quantisation_db", "pole", "gain", "offset_v", "delay_cycles"):
+    for name in ("sndr_db", "sndr_spread_db", "error_uvrms", "lines_uvrms", "density_uv", "error_dof",
+                 "quantisation_db", "pole", "gain", "offset_v", "delay_cycles"):
         report(name, result[name])
+    print(f"tone: SNDR {result['sndr_db']:.2f} dB +/- {result['sndr_spread_db']:.2f} dB (one sigma of a single "
+          f"record, {result['error_dof']:.1f} degrees of freedom of the broadband error)", flush=True)
+
+    # Mean error of the cycles at each code
+    errors = result["code_errors_v"]
+    for code in range(9):
+        if code in errors:
+            report(f"code_error_{code}_uv", 1e6 * errors[code])
+        else:
+            print(f"tone: code {code} does not occur in the record, so it has no error figure", flush=True)
+    for name, group in (("extreme_code_error_uv", (0, 8)), ("inner_code_error_uv", range(1, 8))):
+        present = [abs(errors[code]) for code in group if code in errors]
+        if present:
+            report(name, 1e6 * max(present))
+        else:
+            print(f"tone: no cycle at codes {list(group)}, so {name} is not printed", flush=True)
     report("f3db_khz", measure.corner_khz(result["pole"]))
     report("out_cm_v", float(np.mean(vc[args.start:])))
     report("out_peak_v", float(np.max(np.abs(vd[args.start:]))))
@@ -69,7 +101,7 @@ def analysis_seconds(log):
 def test_mode(folder, args):
     print(f"test_mode: reading {folder / 'test_mode.txt'}", flush=True)
     cycles = args.settle + 2 + 7 * args.hold
-    _, _, (vd,) = cycle_record(folder / "test_mode.txt", cycles)
+    _, _, (vd,) = cycle_record(folder / "test_mode.txt", cycles, ran=args.deck_cycles)
 
     # Average the last whole cycles of each selection
     readings = []
@@ -87,32 +119,51 @@ def test_mode(folder, args):
 
 
 def bit_probe(folder, args):
-    print(f"bit_probe: reading {folder / 'bit_probe.txt'}", flush=True)
-    time, columns = measure.read_columns(folder / "bit_probe.txt", 21)
+    path = folder / "bit_probe.txt"
+    print(f"bit_probe: reading {path}", flush=True)
+    time, columns = measure.read_columns(path, 21)
+    check_span(path, time, deck_end(args.deck_cycles))
     elements, bits = columns[5:13], columns[13:21]
-    half = supply_volts() / 2
-    cycles = int((time[-1] - FIRST_EDGE_S) / PERIOD_S) - 1
-    if cycles <= args.skip:
-        raise measure.MeasureError(f"record of {cycles} cycles is shorter than the {args.skip} skipped")
+    supply = supply_volts()
+    if args.deck_cycles <= args.skip + 1:
+        raise measure.MeasureError(f"{args.deck_cycles} cycles leave none after the {args.skip} skipped")
 
-    # Compare ELEM at the end of phase 1 with the latched bit late in phase 2
-    errors = 0
-    for cycle in range(args.skip, cycles):
-        sampled = FIRST_EDGE_S + cycle * PERIOD_S + PERIOD_S / 2 - 8e-9
-        held = FIRST_EDGE_S + cycle * PERIOD_S + 0.8 * PERIOD_S
-        wanted = [measure.samples_at(time, element, [sampled])[0] > half for element in elements]
-        latched = [measure.samples_at(time, bit, [held])[0] > half for bit in bits]
-        if wanted != latched:
-            errors += 1
-            print(f"bit_probe: cycle {cycle}: ELEM {wanted} latched {latched}", flush=True)
-    report("cycles_checked", cycles - args.skip)
-    report("bit_errors", errors)
+    # Sample ELEM at the end of phase 1 and the latched bit late in phase 2
+    cycles = np.arange(args.skip, args.deck_cycles)
+    sampled = FIRST_EDGE_S + cycles * PERIOD_S + PERIOD_S / 2 - 8e-9
+    held = FIRST_EDGE_S + cycles * PERIOD_S + 0.8 * PERIOD_S
+    wanted_v = np.array([measure.samples_at(time, element, sampled) for element in elements])
+    latched_v = np.array([measure.samples_at(time, bit, held) for bit in bits])
+
+    # ELEM comes from the bench, so a level between the rails means the record is wrong
+    between = np.abs(wanted_v - supply / 2) < 0.4 * supply
+    if between.any():
+        element, index = np.argwhere(between)[0]
+        raise measure.MeasureError(f"ELEM{element} sits at {wanted_v[element, index]:.3f} V in cycle "
+                                   f"{cycles[index]}, between the rails of {supply} V")
+    wanted = wanted_v > supply / 2
+    latched = latched_v > supply / 2
+
+    # Every ELEM and every latched bit must toggle, or the record tests nothing
+    for name, levels in (("ELEM", wanted), ("latched bit", latched)):
+        still = [index for index in range(8) if levels[index].all() or not levels[index].any()]
+        if still:
+            raise measure.MeasureError(f"{name} {still} never toggled in cycles {cycles[0]} to {cycles[-1]}")
+
+    # A latched bit between the rails counts as wrong
+    undefined = np.abs(latched_v - supply / 2) < 0.4 * supply
+    wrong = (wanted != latched) | undefined
+    for index in np.nonzero(wrong.any(axis=0))[0]:
+        print(f"bit_probe: cycle {cycles[index]}: ELEM {wanted[:, index].astype(int).tolist()} latched "
+              f"{latched_v[:, index].round(3).tolist()} V", flush=True)
+    report("cycles_checked", cycles.size)
+    report("bit_errors", int(wrong.any(axis=0).sum()))
 
 
 def filter_step(folder, args):
     print(f"filter_step: reading {folder / 'filter_step.txt'}", flush=True)
     cycles = args.step + args.after
-    _, _, (vd,) = cycle_record(folder / "filter_step.txt", cycles)
+    _, _, (vd,) = cycle_record(folder / "filter_step.txt", cycles, ran=args.deck_cycles)
     pole = measure.pole_from_step(vd[args.step:])
     report("pole", pole)
     report("f3db_khz", measure.corner_khz(pole))
@@ -121,8 +172,11 @@ def filter_step(folder, args):
 def settling(folder, args):
     print(f"settling: reading {folder / 'settling.txt'}", flush=True)
     time, (vd, ph2) = measure.read_columns(folder / "settling.txt", 2)
+    check_span(folder / "settling.txt", time, args.until_s)
     if args.half is None:
         args.half = supply_volts() / 2
+    if not time[0] < args.from_s < time[-1] - 200e-9:
+        raise measure.MeasureError(f"step search from {args.from_s:.6g} s is not inside the record")
 
     # Find the stretched phase 2 from the 50% point of its rising edge
     window = time >= args.from_s
@@ -178,8 +232,11 @@ def cycle_settle(ends, means, final, tolerance):
 def power(folder, args):
     print(f"power: reading {folder / 'power.txt'}", flush=True)
     time, (current,) = measure.read_columns(folder / "power.txt", 1)
+    check_span(folder / "power.txt", time, deck_end(args.deck_cycles))
     start = FIRST_EDGE_S + args.skip * PERIOD_S
     mean_current = measure.cycle_means(time, current, PERIOD_S, start, args.cycles - args.skip).mean()
+    if not mean_current > 0:
+        raise measure.MeasureError(f"mean supply current {mean_current:.4g} A does not flow into the core")
     report("supply_ua", mean_current * 1e6)
     report("supply_mw", mean_current * supply_volts() * 1e3)
 
@@ -193,26 +250,32 @@ def main(argv=None):
     command.add_argument("--record", type=int, default=512)
     command.add_argument("--bin", type=int, default=4)
     command.add_argument("--modulator-record", type=int, default=2048)
+    command.add_argument("--deck-cycles", type=int, default=577, help="cycles the deck ran")
     command.set_defaults(handler=tone)
 
     command = commands.add_parser("test_mode")
     command.add_argument("--settle", type=int, default=48)
     command.add_argument("--hold", type=int, default=24)
     command.add_argument("--window", type=int, default=8)
+    command.add_argument("--deck-cycles", type=int, default=219, help="cycles the deck ran")
     command.set_defaults(handler=test_mode)
 
     command = commands.add_parser("bit_probe")
     command.add_argument("--skip", type=int, default=5)
+    command.add_argument("--deck-cycles", type=int, default=60, help="cycles the deck ran")
     command.set_defaults(handler=bit_probe)
 
     command = commands.add_parser("filter_step")
     command.add_argument("--step", type=int, default=32)
     command.add_argument("--after", type=int, default=28)
+    command.add_argument("--deck-cycles", type=int, default=61, help="cycles the deck ran")
     command.set_defaults(handler=filter_step)
 
     command = commands.add_parser("settling")
     command.add_argument("--from-s", type=float, required=True)
     command.add_argument("--half", type=float, default=None)
+    command.add_argument("--until-s", type=float, default=FIRST_EDGE_S + 38.5 * PERIOD_S + 1e-6,
+                         help="stop time of the deck")
     command.set_defaults(handler=settling)
 
     command = commands.add_parser("startup")
@@ -223,6 +286,7 @@ def main(argv=None):
     command = commands.add_parser("power")
     command.add_argument("--cycles", type=int, default=100)
     command.add_argument("--skip", type=int, default=36)
+    command.add_argument("--deck-cycles", type=int, default=101, help="cycles the deck ran")
     command.set_defaults(handler=power)
 
     args = parser.parse_args(argv)

@@ -291,3 +291,59 @@ def test_tone_sndr_refuses_bad_records():
         measure.tone_sndr(np.full(1024, np.nan), codes, 64, TONE_BIN, TONE_RECORD)
     with pytest.raises(measure.MeasureError):
         measure.tone_sndr(means[64:1088], codes[:500], 64, TONE_BIN, TONE_RECORD)
+
+
+def white_readings(rms, hd3_db=None, seeds=40, start=64, length=512):
+    """Tone readings of one ideal core record with white error over the whole Nyquist band, one per seed."""
+    codes, means = core_record(start + length + 8, hd3_db=hd3_db)
+    readings = []
+    for seed in range(seeds):
+        noise = rms * np.random.default_rng(100 + seed).standard_normal(length)
+        readings.append(measure.tone_sndr(means[start:start + length] + noise, codes, start, TONE_BIN, TONE_RECORD))
+    return readings
+
+
+def test_tone_sndr_reads_white_error_without_bias():
+    rms = 300e-6
+    readings = white_readings(rms)
+    expected = rms ** 2 * 2 * measure.BAND_HZ / FS
+    mean_power = np.mean([(1e-6 * reading["error_uvrms"]) ** 2 for reading in readings])
+    offset_db = 10 * math.log10(mean_power / expected)
+    print(f"white error of {1e6 * rms:.0f} uV a cycle over 40 seeds: in-band power off by {offset_db:+.2f} dB")
+    assert abs(offset_db) < 0.5
+
+
+@pytest.mark.parametrize("rms, hd3_db", [(300e-6, None), (100e-6, -85)])
+def test_tone_sndr_spread_matches_the_seeds(rms, hd3_db):
+    readings = white_readings(rms, hd3_db)
+    observed = np.std([reading["sndr_db"] for reading in readings])
+    printed = np.mean([reading["sndr_spread_db"] for reading in readings])
+    print(f"white error of {1e6 * rms:.0f} uV, HD3 {hd3_db} dBc: printed spread {printed:.2f} dB, "
+          f"seed to seed {observed:.2f} dB")
+    assert 1 / 1.6 < printed / observed < 1.6
+
+
+def test_tone_sndr_spread_of_a_clean_record_is_small():
+    codes, means = core_record(1100, hd3_db=-85, noise_uv=1)
+    result = measure.tone_sndr(means[64:576], codes, 64, TONE_BIN, TONE_RECORD)
+    assert result["sndr_db"] == pytest.approx(85.0, abs=0.3)
+    assert result["sndr_spread_db"] < 0.1
+
+
+def test_code_errors_find_an_error_at_code_8():
+    codes, means = core_record(600)
+    delayed = np.concatenate(([4, 4], codes))[:600]
+    means = means + np.where(delayed == 8, -100e-6, 0.0)
+    result = measure.tone_sndr(means[64:576], codes, 64, TONE_BIN, TONE_RECORD)
+    errors = result["code_errors_v"]
+    print("error by code, uV: " + ", ".join(f"{code}: {1e6 * value:.1f}" for code, value in errors.items()))
+    assert sorted(errors) == list(range(9))
+    assert 1e6 * errors[8] == pytest.approx(-100, abs=20)
+    assert all(abs(1e6 * errors[code]) < 15 for code in range(8))
+
+
+def test_code_errors_leave_out_codes_that_never_occur():
+    codes, means = core_record(600)
+    result = measure.tone_sndr(means[64:576], codes, 64, TONE_BIN, TONE_RECORD)
+    present = set(int(code) for code in np.concatenate(([4, 4], codes))[64:576])
+    assert set(result["code_errors_v"]) == present
