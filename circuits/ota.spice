@@ -29,8 +29,8 @@ XRF FOLDREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 52 kOhm, 0.26 V at tt
 * boosters with a folded PMOS input, one a side
 * The break sources carry no signal in the product. The stability bench injects there.
 XMBTP BTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ 6 uA tail
-XMB1P BAP FOLDP BTP BTP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, low gm for a 30 MHz crossover with the slew current kept
-XMB2P BBP FOLDREF BTP BTP sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input
+XMB1P BAP FOLDP BTP BTP sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ moderate inversion, gm well above the sinks' for low noise
+XMB2P BBP FOLDREF BTP BTP sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the input
 XMBSAP BAP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
 XMBSBP BBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
 XMBCAP GBPD VBNC BAP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
@@ -38,10 +38,11 @@ XMBCBP BMP VBNC BBP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 p
 XMBMAP GBPD BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
 XMBMBP BMP BMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
 VBSTP GBP GBPD dc 0 ac 0
+XCBP GBPD VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ about 0.28 pF, holds the crossover of the higher-gm input
 
 XMBTN BTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ 6 uA tail
-XMB1N BAN FOLDN BTN BTN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, low gm for a 30 MHz crossover with the slew current kept
-XMB2N BBN FOLDREF BTN BTN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input
+XMB1N BAN FOLDN BTN BTN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ moderate inversion, gm well above the sinks' for low noise
+XMB2N BBN FOLDREF BTN BTN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the input
 XMBSAN BAN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
 XMBSBN BBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=2 ad=1.624 as=1.624 pd=12.78 ps=12.78 $ 8 uA, leaves 5 uA in each branch
 XMBCAN GBND VBNC BAN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica W/L, short for a small source node
@@ -49,6 +50,7 @@ XMBCBN BMN VBNC BBN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 p
 XMBMAN GBND BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
 XMBMBN BMN BMN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the diode above the cascode at ss_cold, small for a mirror pole near 150 MHz
 VBSTN GBN GBND dc 0 ac 0
+XCBN GBND VSS sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ about 0.28 pF, holds the crossover of the higher-gm input
 
 * PMOS cascodes, gain boosted
 XMCPP OUTP GCP TOPP VDD sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=80 ad=176.2 as=176.2 pd=1258.6 ps=1258.6 $ wide for a low vdsat at the 1.3 V output at ss_hot
