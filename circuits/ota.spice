@@ -58,7 +58,7 @@ XMCPN OUTN GCN TOPN VDD sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=80 ad=176.2 as=176
 
 * top-node reference, a top source and cascode replica
 XMQRT TOPREF VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ top source replica, 2.5 uA
-XMQRC VSS VBPC TOPREF VDD sky130_fd_pr__pfet_01v8 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cascode replica at 1.5 times the cascode density, which lifts TOPREF to share the ss_hot headroom
+XMQRC VSS VBPC TOPREF VDD sky130_fd_pr__pfet_01v8 w=23 l=1 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ cascode replica, TOPREF sits where the bias puts the top nodes
 
 * boosters with a folded NMOS input, one a side
 XMQTP QTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=4 nf=2 ad=1.218 as=1.218 pd=9.98 ps=9.98 $ 6 uA tail
