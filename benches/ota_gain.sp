@@ -43,6 +43,7 @@ Ecm vcmfb 0 vol='v(vbcm) + 100*((v(outp)+v(outn))/2 - vcm)'
 .nodeset v(xota.bap)=0.3 v(xota.bbp)=0.3 v(xota.ban)=0.3 v(xota.bbn)=0.3 v(xota.qap)=1.4 v(xota.qbp)=1.4 v(xota.qan)=1.4 v(xota.qbn)=1.4
 .nodeset v(xota.foldp)=0.3 v(xota.foldn)=0.3 v(xota.gbp)=1 v(xota.gbn)=1 v(xota.bmp)=0.9 v(xota.bmn)=0.9
 .nodeset v(xota.gcp)=0.8 v(xota.gcn)=0.8
+.nodeset v(xota.btp)=0.75 v(xota.btn)=0.75
 
 .control
 set noaskquit

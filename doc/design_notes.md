@@ -43,6 +43,31 @@ and corner that showed them.
   sinks and the top reference 2.5 uA, for 1.1665 mW (`power`, schematic array).
 - `cmfb_response` loaded VCMFB with 100 fF. It now carries the two kit sink devices of the OTA (182/4), and reads a
   gain of 0.737 and 38 cycles to settle at ss_cold.
+- The noise estimate held each phase in `.noise` and added the sampled kT/C, and read 17.7 uVrms at tt and 125 C.
+  It left out the OTA noise that the switches take with them when they open: the eight element units and Cd leave
+  the summing nodes with the OTA's wideband noise when PH2E opens, and Cd leaves the output's when PH1D opens.
+  `noise` now integrates both nodes to 1 GHz with each device's share, counts every core device but the array and
+  feedback switches (whose own noise is the kT/C term), and scales the held low-frequency part by the switched
+  circuit's gain (8 Cu + Cd) / Cd against the held phase-2 gain. With that the row read 31.97 uVrms at tt
+  (`signoff sim noise`, 2026-12-26, run noise_tt1): sampled 25.7, low-frequency 16.5, kT/C 9.5.
+- Three quarters of the sampled part came from the NMOS-cascode boosters. Their 1/1 um input pair ran at 3 uA with
+  14 uS, against 85 uS in each sink and 38 uS in each mirror device, so the booster's input-referred noise was
+  mostly its sinks', and it reaches the output through the folding-node capacitance above a few MHz. The input
+  pair is now 16/1 um (38 uS in moderate inversion) with 0.28 pF on each booster output, and the row reads 20.76,
+  19.35, 19.35 and 23.43 uVrms at tt, ss_hot, ss_cold and ff_cold at 125 C (`signoff sim noise`, 2026-12-26, runs
+  noise1_*). An 8/1 um pair with 0.36 pF read 20.86 uVrms at tt. The folding sinks (1.3 mS each, two on each
+  folding node, set by the VBN overdrive and the 0.22 to 0.30 V folding node) now give most of what is left.
+- With the higher booster gm the NMOS boosters cross at 15 to 22 MHz with 70.7 to 85.1 degrees at the common-mode
+  point (`stability`, first point only, runs stab1_* stopped after it), below the 24 to 41 MHz of the 1/1 um pair.
+  Settling is unchanged: 133.9 ns at ss_hot and 87.8 ns at ff_cold (`signoff sim settling`, runs settle1_*).
+- The PMOS cascodes keep 12.2 mV of vds - vdsat at 1.306 V on the output at ss_hot, while the top sources keep
+  92 mV (`ota_gain`). A top-node replica cascode at 1.5 times the cascode density (15/1 um against 23/1 um) lifted
+  TOPREF and gave 36.8 mV on the cascodes and 68.8 mV on the top sources at ss_hot, with the top sources at 61.9 mV
+  at tt and 55.5 mV at ff_cold (`signoff sim ota_gain`, runs otagain2_*). It was not kept, because `ota_gain` at
+  ss_cold then lost several of its held swing points (gmin and source stepping failed and the transient operating
+  point stopped on a time step too small), where the same bench with only the booster change solves all eleven
+  (runs otagain3_ss_cold and otagain_boost_ss_cold). The held points of `stability` and `noise` would meet the
+  same solve.
 
 ## Clock generator and array
 
