@@ -12,7 +12,7 @@ CORES := $(shell nproc)
 ARRAY_JOBS := $(if $(filter 1 2 3,$(CORES)),1,2)
 CORE_JOBS := $(CORES)
 
-.PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings tone_ff_cold startup_ff_cold
+.PHONY: all vvp layout tone test pytest signoff pending clean convergence budget_mismatch crossings tone_ff_cold startup_ff_cold noise_check
 
 all: layout tone
 
@@ -89,3 +89,21 @@ tone_ff_cold: $(VVP) $(LAYOUT)
 # Start-up at ff_cold without CI's time-out, outside CI
 startup_ff_cold: $(LAYOUT)
 	signoff sim signoff/long/startup.toml startup_long --corner ff_cold --out build/startup_ff_cold
+
+# Seeded whole-core transient against the sampled-noise estimate, tt at 125 C, outside CI
+NOISE_CHECK := signoff sim signoff/long/noise_check.toml
+NOISE_CHECK_DIR := build/noise_check
+
+noise_check: $(LAYOUT)
+	@mkdir -p $(NOISE_CHECK_DIR)
+	$(NOISE_CHECK) noise_check_held --corner tt --at temp=125 --out $(NOISE_CHECK_DIR)/held
+	@$(NOISE_CHECK) noise_check --corner tt --at temp=125 --at injection=1 --out $(NOISE_CHECK_DIR)/with \
+	    > $(NOISE_CHECK_DIR)/with.log 2>&1 & with=$$!; \
+	$(NOISE_CHECK) noise_check --corner tt --at temp=125 --at injection=0 --out $(NOISE_CHECK_DIR)/without \
+	    > $(NOISE_CHECK_DIR)/without.log 2>&1 & without=$$!; \
+	echo "make: two transients of the noise check, logs in $(NOISE_CHECK_DIR)"; \
+	status=0; wait $$with || status=1; wait $$without || status=1; \
+	cat $(NOISE_CHECK_DIR)/with.log $(NOISE_CHECK_DIR)/without.log; exit $$status
+	$(PYTHON) -m analysis.noise_check compare $(NOISE_CHECK_DIR)/held/spec/noise_check_held/tt_temp_125.0 \
+	    $(NOISE_CHECK_DIR)/with/spec/noise_check/tt_injection_1.0_temp_125.0 \
+	    $(NOISE_CHECK_DIR)/without/spec/noise_check/tt_injection_0.0_temp_125.0
