@@ -60,6 +60,22 @@ and corner that showed them.
 - With the higher booster gm the NMOS boosters cross at 15 to 22 MHz with 70.7 to 85.1 degrees at the common-mode
   point (`stability`, first point only, runs stab1_* stopped after it), below the 24 to 41 MHz of the 1/1 um pair.
   Settling is unchanged: 133.9 ns at ss_hot and 87.8 ns at ff_cold (`signoff sim settling`, runs settle1_*).
+- The sampled-noise estimate was checked against a whole-core transient on the changed OTA (`make noise_check`,
+  tt at 125 C, 2026-12-26). A differential current of 0.5 mS times v(X) is placed between the OTA's folding nodes.
+  In held `.noise` (`benches/noise_check_held.sp`), X carries the thermal noise of 1 MOhm, about 100 nV/rtHz
+  referred to the input, which gives 497 uV across the summing nodes in phase 2 against 78 uV from the OTA's own
+  devices. In the transient (`benches/noise_check.sp`, static code N = 0, 24 settling cycles and then 161 cycles),
+  X is a `trrandom` Gaussian held for 2 ns with sigma 2.345 mV, whose density equals 4kTRx well past the
+  circuit's bandwidth, drawn from the run's `.option seed` (1). A second run with the source at zero is otherwise
+  identical. The difference of the two records is read once a cycle, 110 ns into phase 1, as the charge on CI,
+  v(outp,outn) + v(sump,sumn), because the plain output carries 654 uV of white held noise against an error of
+  149 uV a cycle while the charge on CI carries 26 uV. With the hold's sinc^2 weighted in, the held runs predict
+  149.0 uV a cycle, and the transient reads 146.9 +/- 8.7 uV from var(s[n+1] - p s[n]) with p = 0.815, a ratio
+  of 0.986. The charge that a switch takes away when it opens therefore carries the node's noise over its whole
+  bandwidth, as `noise` assumes. Only one seed and only tt were run. Both transients ran under the long-run
+  settings, 33 minutes each (about 12 s a cycle with the 2 ns breakpoints), and without the source the charge on
+  CI moved by less than 0.1 uV over the record. The check covers the sampling model, not the kit's thermal-noise
+  model.
 - The PMOS cascodes keep 12.2 mV of vds - vdsat at 1.306 V on the output at ss_hot, while the top sources keep
   92 mV (`ota_gain`). A top-node replica cascode at 1.5 times the cascode density (15/1 um against 23/1 um) lifted
   TOPREF and gave 36.8 mV on the cascodes and 68.8 mV on the top sources at ss_hot, with the top sources at 61.9 mV
