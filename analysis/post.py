@@ -142,37 +142,73 @@ def settling(folder, args):
 
 
 def startup(folder, args):
-    for side in ("low", "high"):
+    level = 0.1 * (2 * args.code - 8)
+    if level == 0:
+        raise measure.MeasureError("code 4 leaves no differential level to check the final state against")
+    if not FIRST_EDGE_S < args.release_s < FIRST_EDGE_S + PERIOD_S * (args.cycles - args.final_cycles):
+        raise measure.MeasureError(f"release at {args.release_s:.4g} s is not inside the record before its final window")
+    vdd = supply_volts()
+    ends = FIRST_EDGE_S + PERIOD_S * (np.arange(args.cycles) + 1)
+
+    times = {}
+    for side, start in (("low", 0.0), ("high", args.release_s)):
         path = folder / f"startup_{side}.txt"
         print(f"startup: reading {path}", flush=True)
-        _, _, (vd, vc) = cycle_record(path, args.cycles, columns=2)
-        last = int(round(10e-6 / PERIOD_S))
-        final_vd = float(np.mean(vd[-last:]))
-        final_vc = float(np.mean(vc[-last:]))
+        time, (_, vc_record), (vd, vc) = cycle_record(path, args.cycles, columns=2)
+        final_vd = float(np.mean(vd[-args.final_cycles:]))
+        final_vc = float(np.mean(vc[-args.final_cycles:]))
         report(f"final_cm_{side}_v", final_vc)
         report(f"final_diff_{side}_v", final_vd)
 
-        # A core that latched up can look settled, so hold the final values to their targets
+        # Refuse a wrong final state, which can look settled
         if abs(final_vc - 0.9) > 0.05:
             raise measure.MeasureError(f"{side}: final common mode {final_vc:.4f} V is not within 50 mV of 0.9 V")
-        if abs(final_vd - args.expect) > 0.01 * measure.FULL_SCALE_V:
-            raise measure.MeasureError(f"{side}: final differential {final_vd:.4f} V is not {args.expect} V")
-        centres = FIRST_EDGE_S + PERIOD_S * (np.arange(args.cycles) + 1)
-        cm_time = cycle_settle(centres, vc, final_vc, 10e-3)
-        diff_time = cycle_settle(centres, vd, final_vd, 0.01 * measure.FULL_SCALE_V)
-        report(f"settle_{side}_us", max(cm_time, diff_time) * 1e6)
-        args.results.append(max(cm_time, diff_time))
-    report("settle_us", max(args.results) * 1e6)
+        if abs(final_vd - level) > 0.1 * abs(level):
+            raise measure.MeasureError(
+                f"{side}: final differential {final_vd:.4f} V is not within 10% of {level:.1f} V for code {args.code}")
+
+        # Check that the clamped core really starts from its supply
+        if side == "high":
+            held = float(measure.samples_at(time, vc_record, [args.release_s])[0])
+            report("held_cm_high_v", held)
+            if held < vdd - 0.1:
+                raise measure.MeasureError(f"high: common mode {held:.4f} V at the release is not at the {vdd} V supply")
+
+        # Time both outputs into their bands around the run's own final values
+        outside = (np.abs(vd - final_vd) > 0.01 * measure.FULL_SCALE_V) | (np.abs(vc - final_vc) > 10e-3)
+        outside &= ends > start
+        times[side] = settle_from(ends, outside, start, args.final_cycles)
+        print(f"startup: {side} core settles {times[side] * 1e6:.3f} us after {start * 1e6:.3f} us", flush=True)
+        report(f"settle_{side}_us", times[side] * 1e6)
+    report("settle_us", max(times.values()) * 1e6)
+
+    reference_error(folder / "startup_reference.txt", args.vrefp, vdd, ends[-args.final_cycles - 1], args.final_cycles)
 
 
-def cycle_settle(ends, means, final, tolerance):
-    """End of the last cycle whose mean lies outside the band."""
-    outside = np.nonzero(np.abs(np.asarray(means) - final) > tolerance)[0]
-    if outside.size == 0:
-        return float(ends[0])
-    if outside[-1] + 1 >= len(means):
-        raise measure.MeasureError("output never settles inside the record")
-    return float(ends[outside[-1]])
+def settle_from(ends, outside, start, final_cycles):
+    """Time from start to the end of the last cycle outside the bands."""
+    if not outside.any():
+        return float(ends[ends > start][0] - start)
+    last = np.nonzero(outside)[0][-1]
+    if last >= len(ends) - final_cycles:
+        raise measure.MeasureError(f"output does not settle before the final {final_cycles} cycles of the record")
+    return float(ends[last] - start)
+
+
+def reference_error(path, source_v, vdd, window_start, final_cycles):
+    """VREFP less its source just before each fall of PH1E in the final window."""
+    print(f"startup: reading {path}", flush=True)
+    time, (vrefp, ph1e) = measure.read_columns(path, 2)
+    half = vdd / 2
+    falling = np.nonzero((time[:-1] >= window_start) & (ph1e[:-1] >= half) & (ph1e[1:] < half))[0]
+    if falling.size < final_cycles - 1:
+        raise measure.MeasureError(f"{path}: {falling.size} falls of PH1E in the final window, {final_cycles} expected")
+    falls = time[falling] + (ph1e[falling] - half) * (time[falling + 1] - time[falling]) / (ph1e[falling] - ph1e[falling + 1])
+
+    # Read 1 ns ahead of each fall, because the edge itself kicks the pin through the top plates by
+    # about 0.14 mV, which is the same for every history and so only a gain term
+    errors = measure.samples_at(time, vrefp, falls - 1e-9) - source_v
+    report("reference_error_uv", float(np.max(np.abs(errors))) * 1e6)
 
 
 def power(folder, args):
@@ -217,8 +253,11 @@ def main(argv=None):
 
     command = commands.add_parser("startup")
     command.add_argument("--cycles", type=int, default=120)
-    command.add_argument("--expect", type=float, default=0.4)
-    command.set_defaults(handler=startup, results=[])
+    command.add_argument("--final-cycles", type=int, default=31)
+    command.add_argument("--code", type=int, default=6, choices=range(9))
+    command.add_argument("--release-s", type=float, required=True)
+    command.add_argument("--vrefp", type=float, default=1.35)
+    command.set_defaults(handler=startup)
 
     command = commands.add_parser("power")
     command.add_argument("--cycles", type=int, default=100)

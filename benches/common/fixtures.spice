@@ -19,16 +19,28 @@ Cwire OUT VSS 10f
 .ends bench_driver
 
 * references, common modes and bias current through their source impedances
+* Each reference comes from a buffer through 200 Ohm (its output resistance, bond wire and pad) onto
+* 100 pF at the pin. The pin must recover within phase 1 from the charge of up to eight repeated bits
+* (1.8 pC), so the product of the two is the limit: 200 Ohm and 100 pF leave about 21 uV at the end of
+* PH1E at ss_cold, and a larger capacitor behind the same resistor leaves more, not less.
 * A ramp above zero starts every source at zero and brings it up with the supply.
 .subckt bench_references VDD VSS VREFP VREFN VCM VCMI IBIAS ramp=0
 Brefp REFP_SOURCE VSS V = 1.35 * ({ramp} > 0 ? min(1, time / {ramp}) : 1)
-Rrefp REFP_SOURCE VREFP 50
+Rrefp REFP_SOURCE VREFP 200
+Crefp VREFP REFP_ESR 100p
+Rrefp_esr REFP_ESR VSS 1
 Brefn REFN_SOURCE VSS V = 0.45 * ({ramp} > 0 ? min(1, time / {ramp}) : 1)
-Rrefn REFN_SOURCE VREFN 50
+Rrefn REFN_SOURCE VREFN 200
+Crefn VREFN REFN_ESR 100p
+Rrefn_esr REFN_ESR VSS 1
 Bcm CM_SOURCE VSS V = 0.9 * ({ramp} > 0 ? min(1, time / {ramp}) : 1)
-Rcm CM_SOURCE VCM 50
+Rcm CM_SOURCE VCM 200
+Ccm VCM CM_ESR 100p
+Rcm_esr CM_ESR VSS 1
 Bcmi CMI_SOURCE VSS V = 0.4 * ({ramp} > 0 ? min(1, time / {ramp}) : 1)
-Rcmi CMI_SOURCE VCMI 50
+Rcmi CMI_SOURCE VCMI 200
+Ccmi VCMI CMI_ESR 100p
+Rcmi_esr CMI_ESR VSS 1
 Bbias VDD IBIAS I = 10u * ({ramp} > 0 ? min(1, time / {ramp}) : 1)
 Rbias VDD IBIAS 10Meg
 .ends bench_references
