@@ -10,7 +10,7 @@ from pathlib import Path
 from analysis.measure import MeasureError
 
 ENTRY = re.compile(r"^\s*(onoise_total)([._](\S+))?\s*=\s*(\S+)\s*$")
-CONSTANT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 CONSTANTS = ("kt", "cu", "cd", "ci", "cpar", "fclock", "fband")
 
 # Blocks of the core whose switches set the sampled kT/C term
@@ -88,23 +88,31 @@ def split_shares(devices):
     return math.sqrt(amplifier), math.sqrt(switches)
 
 
-def read_constants(path):
+def read_values(path, names):
+    """Named values of an ngspice print, each one finite."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     values = {}
     for line in lines:
-        match = CONSTANT.match(line)
-        if match and match.group(1) in CONSTANTS:
+        match = VALUE.match(line)
+        if match and match.group(1) in names:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError as error:
                 raise MeasureError(f"{path}: cannot parse '{line.strip()}'") from error
-    missing = [name for name in CONSTANTS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError(f"{path}: non-finite values in {values}")
+    return values
+
+
+def read_constants(path):
+    values = read_values(path, CONSTANTS)
+    if not all(value > 0 for value in values.values()):
         raise MeasureError(f"{path}: constants must be positive, got {values}")
     return values
 

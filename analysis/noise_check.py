@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ import numpy as np
 from analysis import noise
 from analysis.measure import MeasureError, read_columns, samples_at
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 HELD_CONSTANTS = ("kt", "cu", "cd", "ci", "gx", "rx")
 SOURCE_CONSTANTS = ("period", "start", "cycles", "gx", "rx", "hold", "sigma", "injection")
 HELD_RUNS = ("sum_ph2", "cd_ph1", "state_ph1", "out_ph1")
@@ -27,28 +25,6 @@ MIN_SAMPLES = 32
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def read_values(path, names):
-    """Named values of an ngspice print, each one finite."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    values = {}
-    for line in lines:
-        match = VALUE.match(line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise MeasureError(f"{path}: cannot parse '{line.strip()}'") from error
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in values.values()):
-        raise MeasureError(f"{path}: non-finite values in {values}")
-    return values
 
 
 def hold_weight(frequency, density, hold):
@@ -70,7 +46,7 @@ def hold_weight(frequency, density, hold):
 def read_held(folder):
     """Constants, each run's generator share and amplifier share, and the generator's spectrum."""
     folder = Path(folder)
-    constants = read_values(folder / "noise_check_constants.txt", HELD_CONSTANTS)
+    constants = noise.read_values(folder / "noise_check_constants.txt", HELD_CONSTANTS)
     if not all(constants[name] > 0 for name in HELD_CONSTANTS):
         raise MeasureError(f"constants must be positive, got {constants}")
     runs = {}
@@ -156,7 +132,7 @@ def autocovariance_estimate(samples):
 def read_record(folder):
     """Source settings and the sampled state and output of one transient run."""
     folder = Path(folder)
-    source = read_values(folder / "noise_check_source.txt", SOURCE_CONSTANTS)
+    source = noise.read_values(folder / "noise_check_source.txt", SOURCE_CONSTANTS)
     cycles = int(round(source["cycles"]))
     if cycles < MIN_SAMPLES or not source["period"] > 0 or not source["hold"] > 0:
         raise MeasureError(f"source settings out of range: {source}")

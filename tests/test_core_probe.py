@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from analysis import core_probe
+from conftest import parse_figures
 
 NETLIST = """* two levels of subcircuits
 .subckt inverter VDD VSS IN OUT
@@ -101,11 +102,7 @@ def run_probe(monkeypatch, capsys, folder, argv):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     code = core_probe.main(argv)
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
+    figures = parse_figures(captured.out)
     print(captured.out + captured.err)
     return code, figures, captured.out, captured.err
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from analysis import measure, post
+from conftest import parse_figures
 
 PERIOD = post.PERIOD_S
 FIRST = post.FIRST_EDGE_S
@@ -32,11 +33,7 @@ def run_post(monkeypatch, capsys, folder, argv):
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     code = post.main(argv)
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
+    figures = parse_figures(captured.out)
     print(captured.out + captured.err)
     return code, figures, captured.err
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from analysis import post
+from conftest import parse_figures
 
 PERIOD = post.PERIOD_S
 EDGE = post.FIRST_EDGE_S
@@ -60,11 +61,7 @@ def run_post(folder, monkeypatch, capsys, *extra):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     status = post.main(["startup", "--release-s", str(RELEASE), *extra])
     captured = capsys.readouterr()
-    figures = {}
-    for line in captured.out.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
+    figures = parse_figures(captured.out)
     print(captured.out, captured.err)
     return status, figures, captured.err
 
