@@ -80,12 +80,27 @@ def step_table(time, columns, cycles):
     held = measure.samples_at(time, vs, starts + PERIOD_S - 2e-9)
     rows = []
     for cycle in range(1, cycles):
+        before, after = ends[cycle - 1], ends[cycle]
+
+        # Read the phase-1 dip, while Cd is connected to the held output
+        held_phase = (time >= starts[cycle]) & (time <= starts[cycle] + PERIOD_S / 2)
+        if np.count_nonzero(held_phase) < 4:
+            raise measure.MeasureError(f"cycle {cycle} holds {np.count_nonzero(held_phase)} points in phase 1")
+        grid = np.linspace(starts[cycle], starts[cycle] + PERIOD_S / 2, 801)
+        excess = np.interp(grid, time, vd) - before
+        hold_area = 0.5 * np.sum(excess[1:] + excess[:-1]) * (grid[1] - grid[0]) / PERIOD_S
+        dip = vd[held_phase] - before
+        total = idp[held_phase] + idn[held_phase]
+        if np.any(np.abs(total) < 1e-9):
+            raise measure.MeasureError(f"cycle {cycle}: input pair carries no current")
+        hold_steering = np.max(np.abs(idp[held_phase] - idn[held_phase]) / np.abs(total))
+
+        # Read the phase-2 glitch
         start = starts[cycle] + PERIOD_S / 2
         stop = starts[cycle] + PERIOD_S
         inside = (time >= start) & (time <= stop)
         if np.count_nonzero(inside) < 4:
             raise measure.MeasureError(f"cycle {cycle} holds {np.count_nonzero(inside)} points in phase 2")
-        before, after = ends[cycle - 1], ends[cycle]
         step = after - before
         sign = 1.0 if step >= 0 else -1.0
         wrong_way = np.max(-sign * (vd[inside] - before))
@@ -98,8 +113,9 @@ def step_table(time, columns, cycles):
             raise measure.MeasureError(f"cycle {cycle}: input pair carries no current")
         steering = np.max(np.abs(idp[inside] - idn[inside]) / np.abs(total))
         rows.append((cycle, before, after, step, means[cycle] - 0.5 * (before + after), area, wrong_way,
-                     kick[np.argmax(np.abs(kick))], steering))
-    names = ("cycle", "before", "after", "step", "mean_excess", "area", "wrong_way", "kick", "steering")
+                     kick[np.argmax(np.abs(kick))], steering, hold_area, dip[np.argmax(np.abs(dip))], hold_steering))
+    names = ("cycle", "before", "after", "step", "mean_excess", "area", "wrong_way", "kick", "steering",
+             "hold_area", "dip", "hold_steering")
     table = np.array(rows, dtype=float)
     return {name: table[:, k] for k, name in enumerate(names)}, means
 
@@ -117,7 +133,13 @@ def glitch_fits(table, codes):
     kick_weights, kick_residual = least_squares(linear, table["kick"])
     _, area_residual = least_squares(linear, table["area"])
     cubic_weights, cubic_residual = least_squares(linear + [table["kick"] ** 3, table["step"] ** 3], table["area"])
+    hold_weights, hold_residual = least_squares([np.ones(levels.size), table["before"], table["before"] ** 3],
+                                                table["hold_area"])
+    dip_weights, _ = least_squares([np.ones(levels.size), table["before"]], table["dip"])
     return {
+        "hold_weights": hold_weights,
+        "hold_residual": hold_residual,
+        "dip_weights": dip_weights,
         "kick_weights": kick_weights,
         "kick_residual": kick_residual,
         "area_residual": area_residual,
@@ -178,6 +200,13 @@ def probe(folder, args):
         chosen = cycle_codes == code
         if np.any(chosen):
             report(f"area_residual_{code}_uv", 1e6 * fits["area_residual"][chosen].mean())
+
+    # Fit the phase-1 part against the held level
+    report("hold_dip_per_volt", fits["dip_weights"][1])
+    report("hold_area_per_volt", fits["hold_weights"][1])
+    report("hold_area_cubic", fits["hold_weights"][2])
+    report("hold_area_fit_rms_uv", 1e6 * math.sqrt(np.mean(fits["hold_residual"] ** 2)))
+    report("largest_hold_steering", table["hold_steering"].max())
     report("largest_step_mv", 1e3 * np.abs(table["step"]).max())
     report("largest_kick_mv", 1e3 * np.abs(table["kick"]).max())
     report("largest_wrong_way_mv", 1e3 * table["wrong_way"].max())

@@ -15,8 +15,8 @@ GLITCH_PER_VOLT = -2.0
 TAU_S = 6e-9
 
 
-def made_up_record(codes, cubic=0.0, points=160):
-    """A core record with a wrong-way glitch in phase 2 whose size follows the step, plus a cubic part."""
+def made_up_record(codes, cubic=0.0, hold_cubic=0.0, points=160):
+    """A core record with a wrong-way glitch in phase 2 whose size follows the step, and a phase-1 dip."""
     ends = measure.lossy_response(2 * codes - 8, POLE)
     time, vd, vs = [0.0], [0.0], [0.0]
     phase2 = np.linspace(0, PERIOD / 2, points // 2, endpoint=False)
@@ -26,8 +26,9 @@ def made_up_record(codes, cubic=0.0, points=160):
         start = FIRST + cycle * PERIOD
         glitch = GLITCH_PER_VOLT * (step + cubic * step ** 3) * np.exp(-phase2 / TAU_S) * (1 - np.exp(-phase2 / 1e-9))
         settle = before + step * (1 - np.exp(-phase2 / TAU_S))
-        time += list(start + np.linspace(0, PERIOD / 2, points // 2, endpoint=False)) + list(start + PERIOD / 2 + phase2)
-        vd += [before] * (points // 2) + list(settle + glitch)
+        dip = -(0.15 * before + hold_cubic * before ** 3) * np.exp(-phase2 / TAU_S) * (1 - np.exp(-phase2 / 1e-9))
+        time += list(start + phase2) + list(start + PERIOD / 2 + phase2)
+        vd += list(before + dip) + list(settle + glitch)
         vs += [0.0] * (points // 2) + list(-0.05 * step * np.exp(-phase2 / TAU_S))
     time.append(FIRST + len(ends) * PERIOD)
     vd.append(ends[-1])
@@ -92,6 +93,7 @@ def test_linear_glitch_reads_clean(tmp_path, monkeypatch, capsys):
     exact = (GLITCH_PER_VOLT * (TAU_S - TAU_S * 1e-9 / (TAU_S + 1e-9)) - TAU_S) / PERIOD
     assert figures["area_per_step_mean"] == pytest.approx(exact, rel=0.1)
     assert figures["kick_fit_rms_mv"] < 1
+    assert abs(figures["hold_area_cubic"]) < 1e-6
 
 
 def test_cubic_glitch_shows_at_extremes(tmp_path, monkeypatch, capsys):
@@ -121,3 +123,14 @@ def test_bad_record_fails(tmp_path, monkeypatch, capsys, damage):
     assert status == 1
     assert "measurement failed" in error
     assert "code_error_8_uv" not in figures
+
+
+def test_hold_cubic_is_read(tmp_path, monkeypatch, capsys):
+    print("test: a cubic part of the phase-1 dip is read with its sign")
+    time, columns = made_up_record(code_steps.sweep_codes(), hold_cubic=0.1)
+    write_record(tmp_path, time, columns)
+    status, figures, _ = run_probe(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert figures["hold_dip_per_volt"] == pytest.approx(-0.15 * 0.8, rel=0.3)
+    assert figures["hold_area_cubic"] < -1e-4
+    assert figures["hold_area_fit_rms_uv"] < 1
