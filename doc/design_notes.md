@@ -627,6 +627,24 @@ tt, ss_hot and ss_cold.
   stepping, failed its own stepping and needed 4,128 iterations through source stepping. The CI time stays
   open (ci_time in signoff/pending).
 
+- The tone's in-band third harmonic comes from the start of phase 1. There the damping capacitor's plate A leaves
+  VCM and joins the output through XSAP1 and XSAN1 within a few nanoseconds, so the output falls towards VCM by
+  0.147 of its level (up to 107 mV) before the OTA answers. Through CI the isolated summing node takes the same
+  kick, and the input pair steers up to 54% at tt and 68% at ff_cold. Its compression leaves a static cubic in the
+  phase-1 part of the cycle mean, -7.3e-4 V/V^3 at tt and -1.0e-3 at ff_cold (`code_steps` probe, 184 cycles of
+  the bench modulator's codes over one fast sine period, signoff sim runs steps_tt and steps_ff_cold of
+  2026-12-26). In the tt tone record the phase-1 area carries a 37 uV third harmonic in phase with a
+  compression, and the settled cycle ends carry none.
+- The mean error at codes 0 and 8 has another source. In phase 2 the element charge arrives before the damping
+  capacitor's, so the summing-node kick follows the code (38.7 mV a level at tt) more than the step, and the
+  largest kicks reach 176 mV and compress in the input pair. Those cycles carry only 4 of the 22 uV of in-band
+  error at tt. A phase-2 damping switch three times wider lowered the kick to 33.9 mV a level (run steps_cd18_tt).
+- A 1/1 um phase-1 damping switch in place of the 1/0.3 um one lowered the phase-1 cubic to -1.5e-4 and lifted the
+  tt tone from 85.3 to 87.4 dB (run tone_ph1_tt). It left the damping capacitor's sample incomplete, however: the
+  fitted gain rose from 1.036 to 1.045, and settling at ss_hot rose from 134 to 251 ns (runs settling_ph1_ss_hot
+  and settling_base_ss_hot), so the switch was not changed. A weak switch that opens first and a full switch that
+  closes later in phase 1 should keep both the slow charge and a complete sample. It is not built yet.
+
 ## Drawn array
 
 - The first lower-half units were placed unturned while their wiring was turned, so each N unit's top-plate stub
