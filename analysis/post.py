@@ -144,11 +144,14 @@ def bit_probe(folder, args):
     wanted = wanted_v > supply / 2
     latched = latched_v > supply / 2
 
-    # Every ELEM and every latched bit must toggle, or the record tests nothing
-    for name, levels in (("ELEM", wanted), ("latched bit", latched)):
-        still = [index for index in range(8) if levels[index].all() or not levels[index].any()]
-        if still:
-            raise measure.MeasureError(f"{name} {still} never toggled in cycles {cycles[0]} to {cycles[-1]}")
+    # Every ELEM must toggle, or the record tests nothing. A latched bit that never toggles while its ELEM
+    # does is a circuit fault, which the comparison below counts, not a bad record.
+    still = [index for index in range(8) if wanted[index].all() or not wanted[index].any()]
+    if still:
+        raise measure.MeasureError(f"ELEM {still} never toggled in cycles {cycles[0]} to {cycles[-1]}")
+    for index in range(8):
+        if latched[index].all() or not latched[index].any():
+            print(f"bit_probe: latched bit {index} never toggled in cycles {cycles[0]} to {cycles[-1]}", flush=True)
 
     # A latched bit between the rails counts as wrong
     undefined = np.abs(latched_v - supply / 2) < 0.4 * supply

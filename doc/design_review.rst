@@ -4,7 +4,7 @@ Design review
 The plan of lightstepdac was reviewed before design work against the requirements alone. Each finding is a
 concrete case worked through the plan by hand, without simulation, and is kept here with its failing case, its
 severity, the fix (or the reason for none), the bench or test that covers it and its status. A second reading of
-the plan added R2-1 to R2-4, and a review of the first whole circuit in transistors added R3-1 to R3-11. Figures
+the plan added R2-1 to R2-4, a review of the first whole circuit in transistors added R3-1 to R3-11, and a review of the corners and the drawn array added R4-1 to R4-10. Figures
 in the status column name their bench and corner, and whether the array was schematic or extracted. The runs are
 listed in the README.
 
@@ -42,14 +42,15 @@ listed in the README.
      - Serious
      - The change of 1/A out to +/-0.32 V per side is bounded at 5e-5, with 80 dB at the common mode
      - ``ota_gain`` block bench (``inv_gain_change``) at every corner
-     - Open at ss_hot: inv_gain_change 1.29e-4 against 5e-5 (ota_gain, after the OTA currents were raised
-       by 1.3). 1.0e-5 at tt, 3.2e-5 at ss_cold. Listed in signoff/pending.
+     - Met: inv_gain_change 1.5e-6 at tt, 5.2e-6 at ss_hot, 1.3e-6 at ss_cold and 7.8e-7 at ff_cold, with
+       100.7 to 107.1 dB at the common mode (ota_gain, signoff sim runs of 2026-12-26 on the 16/1 um booster input).
    * - DR-4
      - Output stack sized at ss_cold leaves saturation at ss_hot peaks of 1.2 V
      - Serious
      - Output stack sized at ss_hot, input pair and tail at ss_cold
      - ``ota_gain`` (``vds_margin_min_mv`` at 1.3 V and 0.5 V), ``function`` at ss_hot
-     - Met at ss_hot: vds_margin_min_mv 2.3 (ota_gain). The worst case has moved to ss_cold (DR-8).
+     - Met at ss_hot: vds_margin_min_mv 12.2, on the PMOS cascodes at 1.306 V (ota_gain, signoff sim of
+       2026-12-26); R4-10 keeps that margin open.
    * - DR-5
      - Phase 1 closes the loop with CI alone (feedback factor 0.98), so its margin is about 15 degrees lower
      - Serious
@@ -78,8 +79,8 @@ listed in the README.
      - Serious
      - pfet_01v8_lvt pair with its well tied to the common source
      - ``ota_gain`` (``vds_margin_min_mv`` at ss_cold)
-     - Open: vds_margin_min_mv -46.4 at ss_cold, now at the NMOS cascodes (ota_gain). Listed in
-       signoff/pending.
+     - Met: vds_margin_min_mv 52.8 at ss_cold, on the folding-node reference's top source; the NMOS cascodes keep
+       at least 69 mV at every corner (ota_gain, signoff sim runs of 2026-12-26).
    * - DR-9
      - A bottom plate that swaps before its top-plate switch closes kicks the floating top plate below ground
      - Serious
@@ -98,7 +99,7 @@ listed in the README.
      - Minor
      - OTA budget 400 uA
      - ``power``
-     - Met: 1.068 mW at tt (power), OTA 540 uA (ota_gain).
+     - Met: power at tt 1.165 mW (clean-clone CI run of ed02c41), OTA 595 uA (ota_gain, signoff sim of 2026-12-26).
    * - DR-12
      - The selector's power was missing from the power bench
      - Minor
@@ -183,7 +184,7 @@ listed in the README.
      - Serious
      - An OTA whose every device keeps vds at or above vdsat over 0.5 to 1.3 V on each output at every corner, with the DR-3 gain kept
      - ``ota_gain`` (least vds - vdsat of every device over the range, every corner); ``function`` at ss_cold
-     - Fixed in the OTA: each cascode has its own folded-input booster and the folding node sits at a resistor reference (0.22 to 0.30 V). ``ota_gain`` reads a least vds - vdsat of 12.6 mV (ss_hot, PMOS cascodes at 1.3 V) to 62.5 mV over the four corners, 92.6 to 99.6 dB of gain and a 1/A change of at most 1.29e-5. ``function`` at ss_cold: 84.26 dB (extracted array, clean-clone CI run of 7bfd902).
+     - Fixed in the OTA: each cascode has its own folded-input booster and the folding node sits at a resistor reference (0.22 to 0.30 V). ``ota_gain`` reads a least vds - vdsat of 12.2 mV (ss_hot, PMOS cascodes at 1.306 V) to 62.5 mV over the four corners, 100.7 to 107.1 dB of gain and a 1/A change of at most 5.2e-6 (signoff sim runs of 2026-12-26). ``function`` at ss_cold: 81.77 +/- 0.76 dB (clean-clone CI run of ed02c41).
    * - R3-2
      - The booster loops are unchecked and the settling tail at ss_hot (169.6 ns, 40% overshoot) comes from them
      - Serious
@@ -244,3 +245,63 @@ listed in the README.
      - The bit latch became two clocked inverters, so ELEM drives only gates and its edges in phase 2 cannot reach the held node; the transmission-gate latch had let bits follow ELEM during phase 2
      - ``bit_probe`` (latched bits against ELEM every cycle, a row of the project's configuration at every corner); ``element_charge`` (each element's settled plate charge and the latch-to-switch time with ELEM from the selector through the core's own path, every corner); ``function`` at ss_cold; ``make convergence`` (both methods at ss_cold)
      - Fixed: bit_probe found 12 wrong cycles in 114 at ss_cold before and none after; tone at ss_cold 85.61 dB (was 22.87 dB). ``element_charge`` (31 cycles after 8, extracted array, signoff sim runs of 2026-12-25) reads a largest charge error of 0.059% of a unit's swing at tt, 0.086% at ss_hot, 0.028% at ss_cold and 0.021% at ff_cold, the same in every element and no larger in the cycles where an element toggles, and at least 1.1 ns (ff_cold) to 2.3 ns between a latched bit's change and the nearest reference-switch edge.
+   * - R4-1
+     - The noise estimate left out the OTA's wideband noise that the switches take with them when they open; counted in, the row read about 31 uVrms at 125 C against 25
+     - Serious
+     - ``noise`` integrates the summing nodes (phase 2) and the plates of Cd (phase 1) to 1 GHz with each device's share, counts every core device but the switches (whose own noise is the kT/C term), and scales the held low-frequency part by the switched gain; the NMOS-cascode boosters' input pair went from 1/1 um to 16/1 um with 0.28 pF on each booster output, because their sinks set three quarters of the sampled noise
+     - ``noise`` at every corner (125 C); ``make noise_check`` (seeded whole-core transient against the estimate, tt); ``stability``, ``settling``, ``power`` after the change
+     - Fixed: the full estimate read 31.97 uVrms at tt before the change (signoff sim, 2026-12-26) and 20.7, 19.3, 19.3 and 23.4 uVrms at tt, ss_hot, ss_cold and ff_cold at 125 C after it (clean-clone CI run of ed02c41). The seeded transient reads 146.9 +/- 8.7 uV a cycle against 149.0 uV predicted (``make noise_check`` at tt, doc/design_notes.md).
+   * - R4-2
+     - A third harmonic carried by codes 0 and 8 sets the function figure, worst at ff_cold (80.50 dB), and the solver moved whole-core figures by 1 to 2 dB
+     - Serious
+     - Trace the extreme-code error to its block and remove it; settle the solver once at every corner against a reference run with the tone's bin left out
+     - ``tone`` prints the mean error of the cycles at each code; ``make convergence`` at every corner; ``function`` at ff_cold
+     - Open: the per-code error is printed (codes 0 and 8 carry 36 to 173 uV a cycle over the corners, codes 1 to 7 within 46 uV), and ``function`` reads 79.46 +/- 0.35 dB at ff_cold (clean-clone CI run of ed02c41). The third harmonic is traced to the phase-1 connection of Cd, whose kick compresses in the input pair (``code_steps`` probe, doc/design_notes.md), and is not removed yet; ``make convergence`` was not run on the current circuit (function, extreme_codes, long_run_settings and latch_jumps in signoff/pending).
+   * - R4-3
+     - The tone measure read broadband in-band error 2.64 dB low at 512 cycles, and single readings spread over 13 dB
+     - Serious
+     - The error density is taken from the residual up to 60 kHz and corrected for what the fit removed; harmonics stay fitted lines; the one-sigma spread of a single reading is printed (``sndr_spread_db``)
+     - ``tests/test_measure.py`` (white error over the whole Nyquist band, 40 fixed seeds, 512 cycles after 64: mean within 0.5 dB; printed spread against the seed spread)
+     - Fixed: the tests pass (pytest); over 400 seeds the mean reads +0.01 dB. The README gives each tone figure with its spread.
+   * - R4-4
+     - ``bit_probe`` passed a record at 0 V and one of 8 cycles; ``device_stress`` read a NaN as 0 V, accepted a truncated record and dropped an unknown subcircuit
+     - Serious
+     - Every post step fails on a missing, empty, short or truncated record and on a NaN; the stress post counts the core's MOS against the schematics (674); ``bit_probe`` fails unless it checked the whole record and every ELEM and latched bit toggled
+     - ``tests/test_post.py``, ``tests/test_core_probe.py``, ``tests/test_startup_post.py``, ``tests/test_noise_estimate.py`` (missing, empty, short, NaN, known answer for each post step)
+     - Fixed: the tests pass (pytest).
+   * - R4-5
+     - The start-up post held the gain to 8 mV, so the extracted array (3% high full scale) failed it, and the high-rail core never started from the high rail
+     - Serious
+     - The guard refuses a wrong state (common mode within 50 mV of 0.9 V, differential within 10% of 0.1 N) and the row is read against the run's own final values; the high-rail core has its own steady supply and a clamp holding its outputs at VDD until 4 us, and is timed from the release
+     - ``startup`` at every corner on the extracted array
+     - Fixed: 14.66, 14.33, 15.96 and 14.98 us at tt, ss_hot, ss_cold and ff_cold, the later of the two cores (clean-clone CI run of ed02c41); the final differential output reads 0.412 to 0.417 V on the extracted array, whose full scale the extraction's MIM double count lifts by 3 to 4%.
+   * - R4-6
+     - The references had 50 Ohm and no capacitor, and a real source leaves millivolts of history-dependent error at the end of phase 1
+     - Serious
+     - Every bench feeds VREFP, VREFN, VCM and VCMI through 200 Ohm onto 100 pF (1 Ohm series); the port table states the charge per cycle, the largest source impedance and the decoupling
+     - ``tone``, ``settling`` and every other whole-core bench with that network; ``startup`` prints the phase-1 reference error
+     - Fixed: reference error 5.1 to 11.7 uV before PH1E falls (startup at every corner, clean-clone CI run of ed02c41) against the 90 uV that 80 dB allows; the port table states the network.
+   * - R4-7
+     - The array's straps and buses gave the elements 0.815 fF of weight spread, and nothing grounded shielded the top-plate straps
+     - Minor
+     - Grounded metal 3 and metal 4 lines in every strap channel and between unit rows, a grounded metal 5 plate, summing buses stopped at their risers with SUMP's the image of SUMN's, mirrored lower switches
+     - ``array_weights`` after every ``array_test_mode`` run (``dac_array.toml``); ``element_match``
+     - Fixed: the weights span 0.021 fF (0.008% of a unit); element_match 0.036% to 0.042% over the four corners, SIGNOFF PASS (clean-clone CI run of ed02c41).
+   * - R4-8
+     - CI took 52 minutes and 399 CPU-minutes on 8 cores, with no room for the model, the nine-level runs, the flow and two more faults
+     - Minor
+     - A CPU budget per bench in the README; cut ``stability`` and the test-mode holds first
+     - The README's table of CPU-minutes per bench and the CI time
+     - Open: the clean-clone CI run of ed02c41 took 99 minutes on 8 cores, its runs adding up to 732 minutes of wall time (README). Dropping the boosters' common-mode runs from ``stability`` was tried and not kept, because those runs hold its lowest common-mode margin (ci_time in signoff/pending).
+   * - R4-9
+     - Statuses of the review table were stale
+     - Minor
+     - Every status names its latest run and figure
+     - Reading the table against the README
+     - Open for DR-1 to R3-11, whose statuses still name the runs of the circuit before the noise change; R4-1 to R4-10 name the runs of 2026-12-26.
+   * - R4-10
+     - The PMOS cascodes keep 6.7 to 12 mV of headroom at 1.306 V on the output at ss_hot
+     - Minor
+     - Restore the headroom (top source and cascode vdsat, or the 1.3 V peak), then run settling at ss_hot again
+     - ``ota_gain`` at ss_hot; ``settling`` at ss_hot
+     - Open: 12.2 mV at ss_hot (ota_gain, signoff sim, 2026-12-26). A denser top-node replica gave 36.8 mV but lost held operating points of ``ota_gain`` at ss_cold and was not kept (pmos_cascode_headroom in signoff/pending). Settling at ss_hot reads 138.5 ns on the current circuit.

@@ -199,6 +199,15 @@ def test_bit_probe_refuses_an_element_that_never_toggles(monkeypatch, capsys, tm
     assert "[6]" in error
 
 
+def test_bit_probe_counts_a_stuck_latch_as_errors(monkeypatch, capsys, tmp_path):
+    time, columns = bit_record()
+    columns[13 + 5] = np.zeros(time.size)
+    write_wrdata(tmp_path / "bit_probe.txt", time, columns)
+    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, ["bit_probe"])
+    assert code == 0
+    assert figures["bit_errors"] > 10
+
+
 def test_bit_probe_refuses_a_record_of_8_cycles(monkeypatch, capsys, tmp_path):
     time, columns = bit_record(cycles=8)
     write_wrdata(tmp_path / "bit_probe.txt", time, columns)

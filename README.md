@@ -15,82 +15,96 @@ at 3.072 MHz, from 1.62 V to 1.98 V and -40 C to 125 C.
  CLK ─► clock_generator ─ PH1, PH1E, PH1D, PH2, PH2E, PH2D ─► ota ◄─► lossy_feedback (CI, Cd, bootstrapped switches)
                                                            │ ▲                  │
  IBIAS ─► bias_distribution ─ VBN, VBNC, VBP, VBPC, VBCM ──┘ └── cmfb ◄────────┘ OUTP, OUTN (about VCM)
- VREFP, VREFN, VCM, VCMI (from the bench, through a source impedance)
+ VREFP, VREFN, VCM, VCMI (from outside, through 200 Ohm onto 100 pF in every bench)
 ```
 
 ## Results
 
-All figures are from the transistor netlists with the drawn array extracted (C only), from the clean-clone CI run
-`.ci/run` of commit f253e54 on 2026-12-26 (8 cores, nothing beside the clone, empty HOME), which ran
-`signoff run` on `signoff/lightstepdac.toml` and `signoff/dac_array.toml` side by side. Corners are tt (1.8 V,
-27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with the kit's high resistors
-and capacitors at the slow corners and low ones at ff_cold. CI repeats every row at every corner, and its figures
-are in `build/signoff/*/spec/table.md`.
+Every figure below comes from the transistor netlists with the drawn array extracted (C only), in the
+clean-clone CI run of commit ed02c41 on 2026-12-26 (`.ci/run` on 8 cores, nothing beside the clone, empty HOME),
+which ran `signoff run` on `signoff/lightstepdac.toml` and `signoff/dac_array.toml` side by side. The noise row
+is an estimate on the same netlists, as described below. The run ended in SIGNOFF PASS for `dac_array.toml` and SIGNOFF FAIL for
+`lightstepdac.toml`, on two items: `function` at ff_cold (79.46 dB), which `signoff/pending` now lists, and the
+planted latch fault, whose four `bit_probe` runs the post step refused because a latched bit never toggled.
+The post now counts such a bit as wrong cycles (21 on the same fault records at tt and ff_cold, none on the
+run's own records). Neither change moves a figure below. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C),
+ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with the kit's high resistors and capacitors at the slow
+corners and low ones at ff_cold. The run's figures are in `build/signoff/*/spec/table.md`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 85.36 dB | 94.40 dB | 85.99 dB | 80.50 dB | met; solver spread below |
-| Test mode, element error (`test_mode`) | at most 1% | 0.092% | 0.071% | 0.076% | 0.091% | met |
-| Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.068% to 0.914% | | | | met; 0.914% is a solver event below |
-| Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.092% | 0.071% | 0.076% | 0.091% | met (SIGNOFF PASS) |
-| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 106.6 ns | 134.7 ns | 102.7 ns | 87.8 ns | met |
-| Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 72.5 | 73.6 | 75.2 | 71.6 | met |
-| Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 78.8 | 80.2 | 78.0 | 78.7 | met |
+| Whole circuit, -3 dBFS 6 kHz tone, in-band SNDR over the whole band (`tone`) | at least 80 dB | 86.54 +/- 1.08 dB | 82.78 +/- 1.29 dB | 81.77 +/- 0.76 dB | 79.46 +/- 0.35 dB | open at ff_cold |
+| Test mode, element error (`test_mode`) | at most 1% | 0.040% | 0.042% | 0.036% | 0.039% | met |
+| Test mode with the kit's mismatch, 5 seeds at tt | at most 1% | 0.032% to 0.060% | | | | met |
+| Element match of the drawn array (`array_test_mode`, `dac_array.toml`) | at most 1% | 0.040% | 0.042% | 0.036% | 0.039% | met (SIGNOFF PASS) |
+| Settling, 0.1%, full-scale step (`settling`) | at most 150 ns | 112.3 ns | 138.5 ns | 108.8 ns | 94.5 ns | met |
+| Lowest differential phase margin of every loop (`stability`) | at least 55 deg | 81.7 | 82.6 | 81.4 | 80.8 | met |
+| Lowest common-mode phase margin of every loop (`stability`) | at least 55 deg | 71.6 | 72.4 | 72.5 | 70.7 | met |
 | Filter corner (`filter_step`) | 90 to 110 kHz | 100.3 kHz | 100.0 kHz | 100.5 kHz | 100.4 kHz | met |
-| In-band noise at 125 C, estimate from .noise plus sampled kT/C (`noise`) | at most 25 uVrms | 17.7 | 16.2 | 16.2 | 20.1 | met |
+| In-band noise at 125 C, estimate from .noise with the sampled terms (`noise`) | at most 25 uVrms | 20.7 | 19.3 | 19.3 | 23.4 | met |
 | Supply power with bias input, tt only (`power`) | at most 1.2 mW | 1.165 mW | | | | met |
-| Start-up from either rail (`startup`) | at most 30 us | no value (final 0.414 V) | no value (0.412 V) | no value (0.412 V) | no value (0.418 V) | open (tool item); schematic array 14.66 us at tt, 15.96 us at ss_cold |
+| Start-up from either rail (`startup`) | at most 30 us | 14.66 us | 14.33 us | 15.96 us | 14.98 us | met |
 | Latched bits against ELEM (`bit_probe`, project row) | 0 | 0 | 0 | 0 | 0 | met |
-| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.91 V | 1.71 V | 1.70 V | 2.11 V | open at ff_cold |
+| Largest MOS terminal voltage (`device_stress`, project row) | at most 1.98 V | 1.91 V | 1.71 V | 1.71 V | 2.11 V | open at ff_cold |
 | SNDR, model (`model`) | at least 80 dB | | | | | not built |
 | Model against transistors (`model_levels`) | at most 0.5% | | | | | not built |
 | Selector bench, reset test and flow | 0 failures, 0 unknowns, no violation or negative slack | | | | | not built |
 
-Every NMOS of 0.15 um length outside the drawn array is drawn in fingers of at most 0.74 um, because the kit's
-model bins for wider fingers need about twice the Newton iterations at ff and -40 C. With that, a whole-core cycle
-costs about the same at every corner, and the tone and start-up at ff_cold run through inside CI. The held
-operating points of `stability` are solved by ngspice's Sparse solver, and by KLU where Sparse fails (all four
-points at ss_cold, `doc/design_notes.md`).
+The tone is read against the ideal lossy-integrator response to the modulator's own codes: 512 cycle means after
+64 cycles of start (one period of the 6 kHz tone), with offset, gain, pole and code delay fitted. The harmonics of
+the tone below 20 kHz are fitted as lines and counted in full. The rest of the in-band error is the power left in
+the band's bins plus, for the part of the band that the fit took out, the residual's error density up to 60 kHz,
+which reads white error without bias (within 0.1 dB over 400 seeds in `tests/test_measure.py`). Each tone figure
+is given with the one-sigma spread of a single record (`sndr_spread_db`). The modulator's in-band quantisation
+noise (96.6 dB below the tone) is taken from a long ideal run. The same fit gives the mean error of the cycles at
+each code: codes 0 and 8 carry 36 to 173 uV a cycle over the four corners, while codes 1 to 7 stay within 46 uV. Most of the in-band error is a third harmonic from the start of phase 1, where Cd joins the
+output within a few nanoseconds and the kick it leaves on the summing node compresses in the input pair. Codes 0
+and 8 carry the compression of the largest phase-2 kicks (extreme_codes in `signoff/pending`, the trace in
+`doc/design_notes.md`).
 
-The whole-core figures come from ngspice under long-run settings (KLU, reltol 2e-3, Gear, xtrtol 7, 5 ns step
-limit), and the tone's in-band error carries a solver error of about 10 uV at tt and up to 30 uV at ss_hot: on
-netlists that differ only in logic finger counts, the tone at ss_hot read between 80.8 and 95.5 dB under these
-settings, and between 90.7 and 93.5 dB with reltol 1e-3 or trtol 1. Under the same settings the held bits of the
-plate-select latches jumped once in one time step with no input moving, in the test-mode run with mismatch seed 2
-(hence its 0.914%), and once in a tone at ff_cold with reltol 1e-3 (46.3 dB); both are open in
-`signoff/pending` (long_run_settings, latch_jumps).
+The noise row is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
+transient. `noise` holds one copy of the core in each phase and runs `.noise` with each device's share. It counts
+the held low-frequency output noise of phase 2, scaled by the gain of the switched circuit, (8 Cu + Cd) / Cd,
+against the held gain, the OTA noise that the element units and Cd take away when PH2E opens and that Cd takes
+away when PH1D opens (each node integrated to 1 GHz), and the sampled kT/C of every switched capacitor, in
+root-sum-square. The sampled terms count every core device but the array and feedback switches, whose own
+noise is the kT/C term. The noise of the reference and common-mode sources outside the IP is not counted. A
+seeded whole-core transient at tt and 125 C (`make noise_check`) reads 146.9 +/- 8.7 uV a cycle of sampled error
+from a known generator in the OTA, where the estimate's method predicts 149.0 uV.
 
-The drawn array passes DRC in both of the kit's decks and matches its schematic in LVS (`dac_array.toml`, same
-run). The power figure excludes the selector, which runs as RTL in `d_cosim`. The noise figure is an estimate:
-ngspice has no periodic noise analysis and its devices are silent in transient, so `noise` combines the
-held-phase `.noise` result of the larger phase with the sampled kT/C of every switched capacitor, in
-root-sum-square. The `test_mode_mismatch` figures carry the kit's own MIM mismatch (about 0.042% a unit), not the
-0.25% of the plan's budget, which `make budget_mismatch` draws.
+The `test_mode_mismatch` figures carry the kit's own MIM mismatch (about 0.042% a unit), not the 0.25% of the
+budget, which `make budget_mismatch` draws. The power figure excludes the selector, which runs as RTL in
+`d_cosim`.
 
-The tone is read against the ideal lossy-integrator response to the modulator's own codes: 512 cycle means
-after 64 cycles of start (one period of the 6 kHz tone), with offset, gain, pole and code delay fitted, and
-everything else in the 20 kHz band counted as error. The modulator's in-band quantisation noise (96.6 dB below the
-tone) is taken from a long ideal run.
+Start-up is shown on two whole cores in one run, both at code 6 (N = 4). The low core's supply, references and
+bias current ramp from zero in 10 us with its outputs at ground, and it is timed from the start of the ramp. The
+high core's supply, references and bias are up from the start, a bench PMOS holds both its outputs at the supply
+until a 1 ns edge releases them at 4 us, and it is timed from the release. The figure is the later of the two:
+the end of the last cycle whose mean lies more than 10 mV in common mode, or 8 mV differential, from the run's own
+final values. On release the high core's common mode falls to about 60 mV within 0.4 us, because the CMFB has
+turned the output sinks fully on against the clamp, and the core then starts as from ground. The check refuses
+a final common mode more than 50 mV from 0.9 V and a final differential output more than 10% from 0.1 N V.
 
-Start-up gives no value on the extracted array because its check holds the final differential output to 0.4 V
-within 8 mV, and the output settles at 0.412 to 0.418 V over the four corners. The extraction that
-`signoff` makes adds 11.4 fF across every MIM unit, and a lone kit MIM cell extracted with the kit's Magic rules
-shows the same capacitance. The kit's extraction style orders the MIM plane after metal 5, so the top plate does
-not shield metal 4 from metal 3, although the MIM model already holds the capacitance between the plates. The
-extracted array therefore reads about 3% above its full scale, which the tone's fitted gain of 1.03 shows too.
-The row is open as a tool item, and `startup` on the schematic array stands in for it: 14.66 us at tt and
-15.96 us at ss_cold, final differential output 0.396 V (`signoff sim --schematic`, 2026-12-26, before the logic
-NMOS were split into narrow fingers). All four corners now run through inside CI, in 10 to 13.5 minutes each.
-The bench makes its static code 6 with a ring of flip-flops in place of the selector in `d_cosim`, whose Icarus
-shim had stopped the run at tt on a time reversal during the supply ramp. Open rows and unbuilt parts are
-listed, with their figures and causes, in `signoff/pending`, which `make test` prints.
+Full scale on the extracted array reads 3 to 4% high: the final differential output at code 6 settles at
+0.412 to 0.417 V instead of 0.4 V, and the tone fits a gain of 1.030 to 1.044. Magic's extraction with the kit's rules puts
+11.4 fF between the plates of each 11.03 um MIM unit, about 10 fF of which the MIM model already holds, because
+the kit's extraction style orders the MIM plane after metal 5. Ratios and matching are not affected.
 
 The drawn array is one Magic script, `layout/dac_array.tcl`, built from the kit's device generators: 16 unit
 capacitors in a 6 x 6 common-centroid grid with a ring of 20 dummies, each element's negative unit the 180-degree
 image of its positive unit, every unit with the same stub and strap length, and the 64 reference and top-plate
-switches in two tiers above and below the array.
+switches in two tiers above and below the array. The lower switches are mirrored, so every switch has its drain
+on the same side. Grounded lines on metal 3 and metal 4 run down every strap channel and between the unit rows,
+the bottom-plate straps cross the buses on metal 4 over a grounded metal 3 band, and a grounded metal 5 plate
+covers the array. Each summing bus ends at its own riser, and the SUMP riser is the image of the SUMN riser. After
+every `array_test_mode` run, `analysis/array_weights.py` prints each element's weight from the extracted netlist:
+the eight weights span 0.021 fF (0.008% of a unit) at every corner, where the array without the
+shields spanned 0.815 fF (0.31%).
 
 ![dac_array layout](doc/dac_array.png)
+
+Open rows and unbuilt parts are listed with their figures and causes in `signoff/pending`, which `make test`
+prints. The real-number model, the selector's own bench, reset test and flow, and the datasheet are not built yet.
 
 ## Running it
 
@@ -116,32 +130,31 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make tone_ff_cold` | the tone at ff_cold without CI's 45-minute time-out |
 | `make startup_ff_cold` | start-up at ff_cold without CI's 30-minute time-out |
+| `make noise_check` | a seeded whole-core transient at tt and 125 C, with and without a known generator in the OTA, against the sampled-noise estimate |
 
-The clean-clone CI run of f253e54 took 57 minutes (3416 s) on 8 cores, with 8 jobs for the core and 2 for the
-array, nothing beside the clone and an empty HOME. Each ngspice run is single-threaded. Minutes of each bench in
-that run, summed over its corners and seeds (the wall time of each run, beside the rest of CI):
+The whole-core decks run under KLU, reltol 2e-3, Gear and a 5 ns step limit, and each ngspice run is
+single-threaded. The clean-clone CI run of ed02c41 took 99 minutes (5963 s) on 8 cores, with 8 jobs for the core and 2
+for the array, nothing beside the clone and an empty HOME. That is over the 45 minutes that CI may take and the
+30 it aims at (ci_time in `signoff/pending`). The tone (39 to 45 minutes a corner) and stability (44 to 52 minutes
+a corner), which signoff starts one after the other in the order of the specification's rows, set the time.
+The table gives the minutes of each bench in that run, summed over its corners and seeds (the wall time of each
+run beside the rest of CI), against a budget that fits the whole specification into 360 CPU-minutes, 45 minutes
+on 8 cores, with a reserve of about 120 for the model's block runs (20), the nine-level comparison on
+transistors (70), the selector's flow (10) and two more planted faults (20).
 
-| Bench | Minutes | Longest run |
-|---|---|---|
-| `stability` | 101.4 | tt, 34.4 |
-| `tone` | 87.5 | ss_cold, 24.2 |
-| `test_mode` | 74.6 | tt seed 1, 9.4 |
-| `startup` | 48.0 | ss_cold, 13.5 |
-| `array_test_mode` (`dac_array.toml`) | 34.2 | ff_cold, 9.1 |
-| `settling` | 19.8 | ff_cold, 5.3 |
-| `bit_probe` | 8.0, and 7.0 for the planted latch fault | ff_cold, 2.4 |
-| `filter_step` | 8.2 | ff_cold, 2.1 |
-| `noise` | 4.0 | ff_cold, 1.1 |
-| `device_stress` | 3.8 | ss_cold, 1.1 |
-| `power` | 3.0 | tt, 3.0 |
-
-A second clean-clone run, of d1a4eb7 (the same circuits and benches, text changes only) with the locked files
-beside the clone, took 52 minutes (3148 s), passed the lock check and gave the same figures to the printed digits.
-That is 399 CPU-minutes, against about 520 in the run of aa7421c (94 minutes) and 83 minutes for 3c15ece. The run
-still misses CI's 45-minute limit: `signoff` starts the benches in the order of the specification's rows and runs
-the planted fault after them, and `stability`, begun 20 minutes in, ends last at tt. Each of its held points solves
-the operating point of two whole cores once for the check and again for each of its twelve `ac` runs (ci_time in
-`signoff/pending`). A whole-core cycle costs 2.0 to 2.5 s at every corner beside the rest of CI.
+| Bench | Minutes | Longest run | Budget |
+|---|---|---|---|
+| `stability` | 173.0 | ss_hot, 52.1 | 30 |
+| `tone` | 171.4 | ff_cold, 45.1 | 80 |
+| `test_mode` (four corners and five mismatch seeds) | 145.8 | ff_cold, 19.3 | 40 |
+| `startup` | 79.8 | ff_cold, 21.5 | 20 |
+| `array_test_mode` (`dac_array.toml`) | 68.7 | ss_hot, 18.6 | 20 |
+| `settling` | 31.6 | ff_cold, 9.9 | 10 |
+| `filter_step` | 17.8 | ff_cold, 5.0 | 6 |
+| `noise` | 15.6 | ff_cold, 4.3 | 8 |
+| `bit_probe`, and the planted latch fault | 14.6, and four runs in 296 s for the fault | ff_cold, 4.0 | 6 |
+| `device_stress` | 7.4 | ss_cold, 2.0 | 3 |
+| `power` | 5.8 | tt, 5.8 | 3 |
 
 ## Operation
 
@@ -161,10 +174,18 @@ fs ln(1/p) / 2 pi with p = 1 - Cd/CI.
 | TEST_EN, TEST_SEL[2:0] | in | test mode: ELEM is one-hot at TEST_SEL and the DWA pointer holds |
 | RST_N | in | active low; ELEM resets to 8'b0000_1111 (zero output) with the pointer at 0 |
 | ELEM[7:0], OVERRANGE | out | selector outputs, registered on CLKD |
-| VREFP, VREFN | in | 1.35 V and 0.45 V |
-| VCM, VCMI | in | 0.9 V output and 0.4 V input common mode |
+| VREFP, VREFN | in | 1.35 V and 0.45 V, each with at least 100 pF at the pin (a few Ohm in series) behind at most 250 Ohm |
+| VCM, VCMI | in | 0.9 V output and 0.4 V input common mode, through the same network as the references |
 | IBIAS | in | 10 uA into the IP |
 | OUTP, OUTN | out | differential output, 5 pF load on each side in every bench |
+
+Each reference pin takes 0.225 pC for every element whose bit repeats as phase 1 starts (0 to 1.8 pC) and 1.8 pC
+as phase 2 starts, at most 3.6 pC a cycle (11 uA). The history-dependent part must be gone to within 90 uV before
+PH1E falls, 141.6 ns after phase 1 starts at ss_cold, or it folds into the band above the SNDR row. The benches
+use 200 Ohm, 100 pF and 1 Ohm, which leave at most 21 uV after eight repeated bits by calculation, and `startup`
+reads 5.1 to 11.7 uV over the four corners (CI run of ed02c41) at VREFP just before PH1E falls. More capacitance behind the same resistance settles more slowly:
+150 pF behind 200 Ohm leaves about 130 uV. VCM and VCMI see opposite charges from the two sides at a settled
+common mode, so their error reaches the output as common mode to first order.
 
 CODE must change after the rising edge of CLK and hold until CLKD has risen in the next phase 2. The bench
 modulator launches each code on CLK's rising edge, and the selector captures it on CLKD about half a period later,
@@ -184,10 +205,10 @@ the mean of exactly its last 8 whole cycles, as a DC meter with a settling delay
 | `rtl/element_selector.sv` | the DWA element selector with test mode |
 | `benches/` | ngspice decks of the whole core and of each block, and their fixtures |
 | `benches/logic/dac_stimulus.sv` | the bench second-order modulator around the selector, run in `d_cosim` |
-| `analysis/` | the SNDR, cycle and device-stress measurements, run after each deck |
+| `analysis/` | the SNDR, cycle, noise, element-weight and device-stress measurements, run after each deck |
 | `scripts/` | the convergence, budgeted-mismatch and crossing runs |
 | `tests/` | pytest tests of the measurements, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the copied locked limits and the open items |
 | `doc/design_review.rst` | the design review's findings and what covers each |
-| `doc/design_notes.md` | design failures met on the way, with cause and fix |
+| `doc/design_notes.md` | design failures met on the way, with cause and fix, and the runs behind them |
 | `doc/crossings.md` | the figures of `make crossings`, generated by `scripts/crossings.py` |

@@ -627,6 +627,13 @@ tt, ss_hot and ss_cold.
   stepping, failed its own stepping and needed 4,128 iterations through source stepping. The CI time stays
   open (ci_time in signoff/pending).
 
+- A clean-clone CI run of bdd7f6a (2026-12-26) lost the tone at ss_hot, ss_cold and ff_cold to its 45-minute
+  time-out. Thirteen runs shared the eight cores then (CI's ten and three others), and the tt tone took 44
+  minutes and 33 CPU-minutes, against 20 to 24 minutes in the run of f253e54. A 10-cycle `cost_probe` at tt
+  reads 10,607 Newton iterations and 73 s on the current tree against 9,973 and 63 s on the tree of 0ff7eca
+  with its own array, side by side, so the shielded array, the reference network and the booster change cost
+  about 15% a cycle, and the rest was the load. The whole-core time-outs are now 75 minutes for the tone, 60 for
+  start-up and 90 for stability.
 - The tone's in-band third harmonic comes from the start of phase 1. There the damping capacitor's plate A leaves
   VCM and joins the output through XSAP1 and XSAN1 within a few nanoseconds, so the output falls towards VCM by
   0.147 of its level (up to 107 mV) before the OTA answers. Through CI the isolated summing node takes the same
