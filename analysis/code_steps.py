@@ -2,13 +2,11 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from analysis import measure
+from analysis import measure, post
 
 PERIOD_S = 325.52e-9
 FIRST_EDGE_S = 10e-9
@@ -237,10 +235,7 @@ def main(argv=None):
         deck(args)
         return 0
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise measure.MeasureError("SIGNOFF_DIR is not set")
-        probe(Path(folder), args)
+        probe(post.run_dir(), args)
     except measure.MeasureError as error:
         print(f"code_steps: measurement failed: {error}", file=sys.stderr, flush=True)
         return 1
