@@ -4,7 +4,7 @@ Design review
 The plan of lightstepdac was reviewed before design work against the requirements alone. Each finding is a
 concrete case worked through the plan by hand, without simulation, and is kept here with its failing case, its
 severity, the fix (or the reason for none), the bench or test that covers it and its status. A second reading of
-the plan added R2-1 to R2-4, a review of the first whole circuit in transistors added R3-1 to R3-11, and a review of the corners and the drawn array added R4-1 to R4-10. Figures
+the plan added R2-1 to R2-4, a review of the first whole circuit in transistors added R3-1 to R3-11, a review of the corners and the drawn array added R4-1 to R4-10, and a reading of the port table added PT-1. Figures
 in the status column name their bench and corner, and whether the array was schematic or extracted. The runs are
 listed in the README.
 
@@ -305,3 +305,9 @@ listed in the README.
      - Restore the headroom (top source and cascode vdsat, or the 1.3 V peak), then run settling at ss_hot again
      - ``ota_gain`` at ss_hot; ``settling`` at ss_hot
      - Open: 12.2 mV at ss_hot (ota_gain, signoff sim, 2026-12-26). A denser top-node replica gave 36.8 mV but lost held operating points of ``ota_gain`` at ss_cold and was not kept (pmos_cascode_headroom in signoff/pending). Settling at ss_hot reads 138.5 ns on the current circuit.
+   * - PT-1
+     - The table allowed any capacitor above 100 pF; 1 nF behind 250 Ohm leaves about 1 mV
+     - Serious
+     - The table states 100 pF behind at most 250 Ohm
+     - The README's calculation under Operation
+     - Fixed; no bench runs 250 Ohm.

@@ -174,18 +174,23 @@ fs ln(1/p) / 2 pi with p = 1 - Cd/CI.
 | TEST_EN, TEST_SEL[2:0] | in | test mode: ELEM is one-hot at TEST_SEL and the DWA pointer holds |
 | RST_N | in | active low; ELEM resets to 8'b0000_1111 (zero output) with the pointer at 0 |
 | ELEM[7:0], OVERRANGE | out | selector outputs, registered on CLKD |
-| VREFP, VREFN | in | 1.35 V and 0.45 V, each with at least 100 pF at the pin (a few Ohm in series) behind at most 250 Ohm |
+| VREFP, VREFN | in | 1.35 V and 0.45 V, each with 100 pF at the pin (a few Ohm in series) behind at most 250 Ohm; more capacitance behind that resistance settles too slowly and fails the SNDR row (below) |
 | VCM, VCMI | in | 0.9 V output and 0.4 V input common mode, through the same network as the references |
 | IBIAS | in | 10 uA into the IP |
 | OUTP, OUTN | out | differential output, 5 pF load on each side in every bench |
 
-Each reference pin takes 0.225 pC for every element whose bit repeats as phase 1 starts (0 to 1.8 pC) and 1.8 pC
-as phase 2 starts, at most 3.6 pC a cycle (11 uA). The history-dependent part must be gone to within 90 uV before
-PH1E falls, 141.6 ns after phase 1 starts at ss_cold, or it folds into the band above the SNDR row. The benches
-use 200 Ohm, 100 pF and 1 Ohm, which leave at most 21 uV after eight repeated bits by calculation, and `startup`
-reads 5.1 to 11.7 uV over the four corners (CI run of ed02c41) at VREFP just before PH1E falls. More capacitance behind the same resistance settles more slowly:
-150 pF behind 200 Ohm leaves about 130 uV. VCM and VCMI see opposite charges from the two sides at a settled
-common mode, so their error reaches the output as common mode to first order.
+Each reference pin takes 0.225 pC for every element whose bit repeats as phase 1 starts (0 to 1.8 pC) and 1.8 pC as
+phase 2 starts, at most 3.6 pC a cycle (11 uA). The history-dependent part must be gone to within 90 uV before PH1E
+falls, 141.6 ns after phase 1 starts at ss_cold, or it folds into the band above the SNDR row. The benches use 200
+Ohm, 100 pF and 1 Ohm, which leave at most 21 uV after eight repeated bits by calculation (1.8 pC drawn from the
+pin capacitance as the bottom plates switch a few ns into phase 1, decaying with the network's time constant for
+about 135 ns until PH1E falls), and `startup` reads 5.1 to 11.7 uV over the four corners (CI run of ed02c41) at
+VREFP just before PH1E falls. The same calculation gives about 83 uV for 100 pF behind 250 Ohm with 2 Ohm in
+series, the edge of the table's network, which no bench runs. More capacitance behind the same resistance settles
+more slowly and leaves more, not less: 150 pF behind 200 Ohm leaves about 130 uV, 120 pF behind 250 Ohm about 170
+uV and 1 nF behind 250 Ohm about 1 mV, which fails the SNDR row. A capacitor above 100 pF, its tolerance included,
+needs less resistance: 110 pF at most 230 Ohm and 120 pF at most 215 Ohm. VCM and VCMI see opposite charges from
+the two sides at a settled common mode, so their error reaches the output as common mode to first order.
 
 CODE must change after the rising edge of CLK and hold until CLKD has risen in the next phase 2. The bench
 modulator launches each code on CLK's rising edge, and the selector captures it on CLKD about half a period later,
