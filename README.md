@@ -134,7 +134,10 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 
 The whole-core decks run under KLU, reltol 2e-3, Gear and a 5 ns step limit, and each ngspice run is
 single-threaded. The clean-clone CI run of ed02c41 took 99 minutes (5963 s) on 8 cores, with 8 jobs for the core and 2
-for the array, nothing beside the clone and an empty HOME. That is over the 45 minutes that CI may take and the
+for the array, nothing beside the clone and an empty HOME. The clean-clone run of 93f594f, which changed only
+documents, took 163 minutes on a slower machine of 8 cores: each run took 1.3 to 1.7 times as long, stability at
+ss_hot reached its 90-minute time-out, and `lightstepdac.toml` ended SIGNOFF FAIL on that item alone, beside the
+listed rows (`dac_array.toml`: SIGNOFF PASS). That is over the 45 minutes that CI may take and the
 30 it aims at (ci_time in `signoff/pending`). The tone (39 to 45 minutes a corner) and stability (44 to 52 minutes
 a corner), which signoff starts one after the other in the order of the specification's rows, set the time.
 The table gives the minutes of each bench in that run, summed over its corners and seeds (the wall time of each
