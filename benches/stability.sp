@@ -115,11 +115,13 @@ set held_probes = ( $held_probes m.xcore2.xselect.xml2bn.msky130_fd_pr__nfet_01v
 set held_probes = ( $held_probes m.xcore2.xselect.xml4bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml5bn.msky130_fd_pr__nfet_01v8[vgs] )
 set held_probes = ( $held_probes m.xcore2.xselect.xml6bn.msky130_fd_pr__nfet_01v8[vgs] m.xcore2.xselect.xml7bn.msky130_fd_pr__nfet_01v8[vgs] )
 
-* operating points: common mode, outputs at +0.4 V and -0.4 V a side, and +0.4 V a side with the summing
-* nodes at the common mode of a full-scale phase-2 kick (one node 0.31 V up)
-set points = ( cm p400 n400 kick )
-set vods = ( 0 0.8 -0.8 0.8 )
-set vsums = ( 0 0 0 0.155 )
+* operating points: common mode, outputs at +0.4 V a side, and +0.4 V a side with the summing nodes at the
+* common mode of a full-scale phase-2 kick (one node 0.31 V up)
+* Outputs at -0.4 V a side are the mirror image of +0.4 V, since this bench has no mismatch. That point gave
+* the margins and crossovers of +0.4 V to within 0.0001 deg and 0.01 kHz at every corner, so it is not run.
+set points = ( cm p400 kick )
+set vods = ( 0 0.8 0.8 )
+set vsums = ( 0 0 0.155 )
 
 set pm_diff_low = 1000
 set pm_cm_low = 1000
@@ -129,7 +131,7 @@ set modes = ( diff cm )
 set failed = 0
 
 * Vectors live in the current plot, which every analysis replaces, so the counters are variables.
-foreach pt 1 2 3 4
+foreach pt 1 2 3
   set point = $points[$pt]
   set vod = $vods[$pt]
   set vsum = $vsums[$pt]
@@ -140,7 +142,7 @@ foreach pt 1 2 3 4
   * operating point and its sanity, solved by Sparse 1.3 and, where that fails, by KLU
   * The two solvers pivot differently, so their gmin and source stepping end in different places. In
   * op-only decks Sparse lost the common-mode point at ss_cold (its transient fallback stopped with the
-  * outputs at 1.55 V), where KLU solved all four points; KLU lost the three points off the common mode at
+  * outputs at 1.55 V), where KLU solved every point; KLU lost the points off the common mode at
   * ss_hot, where Sparse solves them. Whichever solves a point is used for its ac runs, and each ac is
   * checked against the checked point by its devices below.
   set solved = 0

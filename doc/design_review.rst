@@ -188,7 +188,7 @@ listed in the README.
    * - R3-2
      - The booster loops are unchecked and the settling tail at ss_hot (169.6 ns, 40% overshoot) comes from them
      - Serious
-     - Booster loops designed for their place and their margins shown; the stability bench adds each booster loop and the main loops at +/-0.4 V a side, lowest margin as the row's figure
+     - Booster loops designed for their place and their margins shown; the stability bench adds each booster loop and the main loops at +0.4 V a side (-0.4 V, its mirror image, read the same), lowest margin as the row's figure
      - ``stability`` at every corner; ``settling`` at ss_hot
      - Fixed for the NMOS boosters (71.6 to 73.6 degrees differential and 78.7 to 80.2 common mode at tt, ss_hot and ff_cold, the lowest of every loop and point in ``stability``). At ss_cold the held operating point, lost by the Sparse solver, is now solved by KLU where Sparse fails, and reads 75.2 and 78.0 degrees (``signoff sim stability --corner ss_cold``, extracted array, 2026-12-26). ``settling`` at ss_hot reads 134.1 ns (extracted array, clean-clone CI run of a608f65). The PMOS boosters cross below the main loop and stay listed (pmos_boosters).
    * - R3-3
@@ -256,7 +256,7 @@ listed in the README.
      - Serious
      - Trace the extreme-code error to its block and remove it; settle the solver once at every corner against a reference run with the tone's bin left out
      - ``tone`` prints the mean error of the cycles at each code; ``make convergence`` at every corner; ``function`` at ff_cold
-     - Open: the per-code error is printed (codes 0 and 8 carry 36 to 173 uV a cycle over the corners, codes 1 to 7 within 46 uV), and ``function`` reads 79.46 +/- 0.35 dB at ff_cold (clean-clone CI run of ed02c41). The third harmonic is traced to the phase-1 connection of Cd, whose kick compresses in the input pair (``code_steps`` probe, doc/design_notes.md), and is not removed yet; ``make convergence`` was not run on the current circuit (function, extreme_codes, long_run_settings and latch_jumps in signoff/pending).
+     - Open: the per-code error is printed (codes 0 and 8 carry 36 to 173 uV a cycle over the corners, codes 1 to 7 within 46 uV), and ``function`` reads 79.46 +/- 0.35 dB at ff_cold (clean-clone CI run of ed02c41). The third harmonic is traced to the phase-1 connection of Cd, whose kick compresses in the input pair (``code_steps`` probe, doc/design_notes.md), and is not removed yet; ``make convergence`` was not run on the current circuit (function, long_run_settings and latch_jumps in signoff/pending).
    * - R4-3
      - The tone measure read broadband in-band error 2.64 dB low at 512 cycles, and single readings spread over 13 dB
      - Serious

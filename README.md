@@ -59,7 +59,7 @@ is given with the one-sigma spread of a single record (`sndr_spread_db`). The mo
 noise (96.6 dB below the tone) is taken from a long ideal run. The same fit gives the mean error of the cycles at
 each code: codes 0 and 8 carry 36 to 173 uV a cycle over the four corners, while codes 1 to 7 stay within 46 uV. Most of the in-band error is a third harmonic from the start of phase 1, where Cd joins the
 output within a few nanoseconds and the kick it leaves on the summing node compresses in the input pair. Codes 0
-and 8 carry the compression of the largest phase-2 kicks (extreme_codes in `signoff/pending`, the trace in
+and 8 carry the compression of the largest phase-2 kicks (function in `signoff/pending`, the trace in
 `doc/design_notes.md`).
 
 The noise row is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
@@ -134,10 +134,7 @@ results recorded in `doc/design_notes.md` or `doc/crossings.md`:
 
 The whole-core decks run under KLU, reltol 2e-3, Gear and a 5 ns step limit, and each ngspice run is
 single-threaded. The clean-clone CI run of ed02c41 took 99 minutes (5963 s) on 8 cores, with 8 jobs for the core and 2
-for the array, nothing beside the clone and an empty HOME. The clean-clone run of 93f594f, which changed only
-documents, took 163 minutes on a slower machine of 8 cores: each run took 1.3 to 1.7 times as long, stability at
-ss_hot reached its 90-minute time-out, and `lightstepdac.toml` ended SIGNOFF FAIL on that item alone, beside the
-listed rows (`dac_array.toml`: SIGNOFF PASS). That is over the 45 minutes that CI may take and the
+for the array, nothing beside the clone and an empty HOME. That is over the 45 minutes that CI may take and the
 30 it aims at (ci_time in `signoff/pending`). The tone (39 to 45 minutes a corner) and stability (44 to 52 minutes
 a corner), which signoff starts one after the other in the order of the specification's rows, set the time.
 The table gives the minutes of each bench in that run, summed over its corners and seeds (the wall time of each
@@ -158,6 +155,11 @@ transistors (70), the selector's flow (10) and two more planted faults (20).
 | `bit_probe`, and the planted latch fault | 14.6, and four runs in 296 s for the fault | ff_cold, 4.0 | 6 |
 | `device_stress` | 7.4 | ss_cold, 2.0 | 3 |
 | `power` | 5.8 | tt, 5.8 | 3 |
+
+On a slower machine of 8 cores the clean-clone run of 93f594f took 163 minutes, each run 1.3 to 1.7 times as
+long, and `stability` at ss_hot reached its 90-minute time-out, so `lightstepdac.toml` ended SIGNOFF FAIL on that
+item beside the listed rows. `stability` no longer runs its -0.4 V point, the mirror image of +0.4 V, which
+removes a quarter of its operating-point solves.
 
 ## Operation
 

@@ -634,6 +634,12 @@ tt, ss_hot and ss_cold.
   with its own array, side by side, so the shielded array, the reference network and the booster change cost
   about 15% a cycle, and the rest was the load. The whole-core time-outs are now 75 minutes for the tone, 60 for
   start-up and 90 for stability.
+- A clean-clone CI run of 93f594f (2026-12-27), which changed only documents, took 163 minutes on a slower
+  machine of 8 cores. Every run took 1.3 to 1.7 times as long as in the run of ed02c41 (tone 63 to 71 minutes a
+  corner, `settling` 15), and `stability` at ss_hot reached its 90-minute time-out, with ff_cold done at 87. The
+  -0.4 V point of `stability` is the mirror image of the +0.4 V point, because the bench has no mismatch, and in
+  that run it read the same margins and crossovers at every corner to within 0.0001 deg and 0.01 kHz. That point
+  is no longer run, which takes a quarter of the bench's operating-point solves.
 - The tone's in-band third harmonic comes from the start of phase 1. There the damping capacitor's plate A leaves
   VCM and joins the output through XSAP1 and XSAN1 within a few nanoseconds, so the output falls towards VCM by
   0.147 of its level (up to 107 mV) before the OTA answers. Through CI the isolated summing node takes the same
